@@ -1,0 +1,28 @@
+* furrow_amp input-referred noise at gain 10
+.include ../cells/furrow_amp.spice
+
+* supply and input
+VDD vdd 0 {vdd}
+VIN in 0 dc 1.0 ac 1
+VREF ref 0 1.0
+
+* The source resistor is kept noiseless, as the specification counts it.
+RS in inp 1k noisy=0
+
+* amplifier with its load
+XA vdd 0 inp ref out furrow_amp
+CL out 0 10p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* One point a decade lands exactly on 1 kHz and 100 kHz, because meas does not read noise plots.
+noise v(out) VIN dec 1 1e3 1e5
+setplot noise1
+let vn_1k = inoise_spectrum[0] * 1e9
+let vn_100k = inoise_spectrum[2] * 1e9
+print frequency
+echo "vn_1k = $&vn_1k"
+echo "vn_100k = $&vn_100k"
+.endc
+.end

@@ -1,0 +1,30 @@
+* furrow_amp open-loop gain
+.include ../cells/furrow_bias.spice
+.include ../cells/furrow_core.spice
+.param vcm=1.0
+
+* supply and input
+VDD vdd 0 {vdd}
+VCM cm 0 {vcm}
+VIN in cm dc 0 ac 1
+RS in inp 1k
+
+* amplifier with its load
+XB vdd 0 vbp furrow_bias
+XC vdd vdd 0 vbp inp inn out furrow_core
+CL out 0 10p
+
+* The inductor closes the loop at DC only, and the capacitor holds inn at AC ground so that the
+* low-frequency reading is the open-loop gain and not the closed-loop one.
+LF out inn 1G
+CF inn cm 1
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+ac dec 10 0.01 1e9
+let gain = vdb(out) - vdb(inp)
+meas ac gain_db find gain at=0.1
+meas ac f3db_hz when gain=gain_db-3
+.endc
+.end

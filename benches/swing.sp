@@ -1,0 +1,24 @@
+* furrow_amp output swing at gain 10
+.include ../cells/furrow_amp.spice
+
+* supply and input
+* The triangle moves the ideal output from 0.4 V to 2.6 V and back.
+VDD vdd 0 {vdd}
+VIN in 0 pwl(0 0.94 50u 1.16 100u 0.94)
+VREF ref 0 1.0
+RS in inp 1k
+
+* amplifier with its load
+XA vdd 0 inp ref out furrow_amp
+CL out 0 10p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 20n 100u 0 20n
+let ideal = 1.0 + 10 * (v(in) - 1.0)
+let error = abs(v(out) - ideal)
+let error_pct = vecmax(error) / 2.2 * 100
+echo "error_pct = $&error_pct"
+.endc
+.end

@@ -1,0 +1,12 @@
+* furrow_amp top level
+.include furrow_bias.spice
+.include furrow_core.spice
+.include furrow_feedback.spice
+.subckt furrow_amp vdd vss inp ref out
+X1 vdd vss vbp furrow_bias
+X2 vdd vdd vss vbp inp fb out furrow_core
+X3 out fb ref vss furrow_feedback
+
+* estimated wire load on the feedback node
+XW1 fb vss cparasitic c=50f
+.ends furrow_amp

@@ -1,0 +1,17 @@
+* furrow_bias: constant-gm bias, K = 4, rppd R_bias, with start-up
+.subckt furrow_bias vdd vss vbp
+* PMOS mirror: one amplifier unit each, 25 uA at tt
+Xpmos_diode vbp vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; gives vbp
+Xpmos_mirror vn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; feeds the NMOS diode
+* NMOS pair, long L against channel-length modulation
+Xnmos_diode vn vn vss vss sg13_hv_nmos w=80u l=4u ng=16 ; moderate inversion, gm = 1/R_bias
+Xnmos_wide vbp vn source vss sg13_hv_nmos w=320u l=4u ng=64 ; 4x the diode device, sets K = 4
+Xbias_resistor source vss vss rppd w=2u l=27u ; R_bias, 3.5 kohm
+* start-up
+Xstart_pullup start vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 ; always on, about 1 uA at ss_cold
+* Copy the whole diode device as the sense, so that the injection stops only once the loop carries
+* the pull-up current; a release near zero current leaves a slow regeneration from leakage.
+Xstart_sense start vn vss vss sg13_hv_nmos w=80u l=4u ng=16 ; copies the loop current
+Xstart_inject vbp start vss vss sg13_hv_nmos w=1u l=4u ng=1 ; weak, limits power-up overshoot
+Xwire vbp vss cparasitic c=50f ; estimated wire load
+.ends furrow_bias

@@ -1,0 +1,23 @@
+* furrow_amp second stage with R-C (Black) compensation
+.subckt furrow_stage2 vdd vss vbp n1 out
+
+* current source, 32 bias units for 800 uA
+* Moderate inversion keeps vdsat near 0.15 V at tt, so it stays saturated at a 2.6 V output at ff_hot.
+* 800 uA rather than 600 uA raises gm6 and p2, which buys the phase margin at ff_cold.
+XM7 out vbp vdd vdd sg13_hv_pmos w=2304u l=1u ng=256
+
+* common source
+* L of 1.25 um keeps C1 under 2 pF, so p3 = 1/(R_z C1) stays 5 GBW out, with ro6 well above 1 um's.
+* gm/Id near 9 gives gm6 near 7 mS with vdsat under 0.25 V at ff_hot.
+XM6 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
+
+* Miller capacitor, two cmim units of 5.4 pF, GBW = gm1 / (2 pi C_c) near 23 MHz
+XCC1 out zero cap_cmim w=60u l=60u
+XCC2 out zero cap_cmim w=60u l=60u
+
+* nulling resistor, 0.67 kohm
+* In unity gain the input pair's gates add about 3 pF to C_L, and (C_L + C_c) / (gm6 C_c) is then
+* about 0.3 kohm. We take twice that, which moves the zero into the left half plane near GBW
+* for phase lead at ff_cold, where GBW is highest and the mirror pole and p3 cost the most.
+XRZ zero n1 vss rppd w=4u l=10u
+.ends furrow_stage2

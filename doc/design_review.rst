@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the limits and the plan. They worked concrete cases by hand with the kit's parameters and reported eleven faults, each with its failing case. The plan was fixed for every one and no limit was eased. The table keeps each finding with the test or run that covers it and its status on the current schematic.
+
+The figures in the status column come from ``signoff run signoff/furrow_amp.toml`` on the schematic, unless the row names another run. None comes from an extracted layout or from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - M6 at the mirror's current density and L is in triode at a 0.4 V output and at vcm = 0.8 V, and the gain falls to 55 to 60 dB.
+     - high
+     - M6 is sized for its own job, 480 um by 1.25 um with a vdsat of 0.20 V at tt. The mirror is widened so that Vgs3 comes down towards Vgs6.
+     - open_loop_gain at vcm 0.8 and 1.2 V at every corner, function at ff_hot, and the offset bench's systematic offset with mismatch off.
+     - Met. Gain is 87.3 dB at worst (ff_hot, vcm = 0.8 V). The systematic offset from ``signoff sim ... offset --samples 0`` is -0.25 to -0.64 mV, over the 0.5 mV budget at ss_hot (-0.52 mV) and ff_hot (-0.64 mV).
+   * - R2
+     - Without the mirror's flicker noise the budget is wrong, and a 2 um mirror gives 13.5 to 15 nV/rtHz at 100 kHz and ss_hot.
+     - high
+     - The mirror's L is 4 um, not the 6 to 8 um of the plan, because at 6 um its pole fell below 2 GBW. Its flicker term is counted at the corners by .noise.
+     - noise_100k at every corner, and a noise breakdown by device at ss_hot for the datasheet.
+     - noise_100k met, 9.32 nV/rtHz at ss_hot. The breakdown by device has not been made yet.
+   * - R3
+     - With C_c of 8 pF the GBW reaches 42 MHz at tt and the phase margin falls to 42 to 53 deg.
+     - high
+     - C_c is sized from the simulated gm1 of 1.56 mS, 10.8 pF in two cmim units of 60 um by 60 um, with R_z set for that C_c.
+     - phase_margin at every corner and both vcm ends.
+     - Met, 60.3 deg at worst. The worst corner is ff_cold, where GBW is highest, and not ff_hot.
+   * - R4
+     - A long M6 makes C1 about 7 pF, so p3 drops to twice GBW.
+     - high
+     - M6's L is 1.25 um, apart from the mirror's, and its gate capacitance is 1.6 pF at tt.
+     - phase_margin, with unity_loop's ugf_mhz beside it.
+     - Met as R3. ugf_mhz is 17.9 to 29.2 MHz over the corners.
+   * - R5
+     - Sized at ss_cold, M6 and M7 are in triode at both swing ends at ff_hot, with 1.84 times the tt current.
+     - medium
+     - ff_hot is the corner for headroom. M5, M6 and M7 run near 0.15 to 0.20 V of vdsat at tt.
+     - function at ff_hot, open_loop_gain at ff_hot and vcm = 0.8 V, and the supply current at every corner.
+     - Met, function 0.48 % at ff_hot. The bias current at ff_hot is 1.41 times tt, not 1.84. The supply current from ``signoff sim ... supply`` is 0.88 mA at ss_cold and 1.62 mA at ff_hot.
+   * - R6
+     - A start-up figure measured against each current's own final value reads near 0 for a bias that never starts.
+     - medium
+     - The startup deck compares each final current with the corner's operating point and prints the whole simulated time when any differs by more than 1 %. It also prints the supply at the start of the ramp, which must be 0 V.
+     - startup at every corner, and a planted fault that disables the start-up.
+     - startup met, 1.64 us at worst. The planted fault is not written yet. A bias-only scratch bench with the start-up gate tied off did not start at tt, ss_cold and ff_cold, stayed 1 % short at ss_hot, and started from leakage at 5.3 us at ff_hot, so such a fault fails clearly at four corners and narrowly at ff_hot.
+   * - R7
+     - A start-up that lets go near zero current leaves the loop to regenerate from leakage, taking 17 to 70 us.
+     - medium
+     - The start-up senses the loop with a copy of the NMOS diode against a 1 uA pull-up, so it lets go near 1 uA at ss_cold. Its injection when off is 9 pA at ff_hot and 22 fA at ff_cold.
+     - startup at every corner, and a ramp-time sweep from 0.1 to 100 us.
+     - startup met. The ramp sweep has been run on the bias alone at ss_cold and ff_hot with 0.1 and 100 us ramps only, and started in all four. The full sweep is open.
+   * - R8
+     - A network of 10.0 kohm drawn is 11.2 kohm at wcs and 125 C.
+     - low
+     - Ten equal rppd units of 0.865 kohm, 8.65 kohm in all.
+     - The closed_loop bench prints feedback_kohm at every corner.
+     - 7.71 kohm at ff_cold to 9.68 kohm at ss_hot.
+   * - R9
+     - With only a 1 GH inductor, inn has no AC ground and the low-frequency reading is the closed-loop gain.
+     - low
+     - 1 F from inn to the vcm source beside the inductor.
+     - open_loop_gain.
+     - In the open_loop deck.
+   * - R10
+     - Driving M1 from inp gives positive feedback through the inverting second stage, and every closed-loop bench latches.
+     - low
+     - inp drives M2 and inn drives M1.
+     - function_typical.
+     - Met, 0.35 % at tt.
+   * - R11
+     - The CI count was three times too low.
+     - low
+     - About 350 runs counted.
+     - The time of one whole CI run, in the README.
+     - Recorded in the README.
