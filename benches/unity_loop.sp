@@ -14,9 +14,8 @@ XC vdd vdd 0 vbp inp inn out furrow_core
 CL out 0 10p
 
 * loop break
-VPROBE probe inn dc 0 ac 0
-IPROBE 0 probe dc 0 ac 0
-RLOOP out probe 1m
+VPROBE out inn dc 0 ac 0
+IPROBE 0 out dc 0 ac 0
 
 .option method=gear reltol=1e-4
 .control
@@ -28,9 +27,9 @@ alter IPROBE acmag=1
 ac dec 20 1e3 1e9
 
 * Tian's return ratio from the voltage (ac1) and current (ac2) injections
-let v1 = ac1.v(probe)
+let v1 = ac1.v(out)
 let i1 = ac1.i(VPROBE)
-let v2 = ac2.v(probe)
+let v2 = ac2.v(out)
 let i2 = ac2.i(VPROBE)
 let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let loopdb = db(loop)
@@ -38,7 +37,6 @@ let loopdeg = 180 / pi * cph(loop)
 settype decibel loopdb
 meas ac ugf when loopdb=0
 meas ac phase find loopdeg when loopdb=0
-meas ac dcgain find loopdb at=1e3
 let pm_deg = 180 + phase
 let ugf_mhz = ugf / 1e6
 echo "pm_deg = $&pm_deg"

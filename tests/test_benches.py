@@ -1,0 +1,217 @@
+# Bench decks run on ideal stand-ins with known answers, in place of the cells.
+
+import cmath
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+
+INCLUDE = re.compile(r"^\.include\s+\.\./cells/(\w+)\.spice\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+BOLTZMANN = 1.380649e-23
+ROOM = 300.15
+
+
+def run_bench(bench, stand_ins, parameters, folder):
+    """Run benches/BENCH.sp with each cell include swapped for a stand-in, and return its figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    deck = [lines[0]]
+    deck += [f".param {name}={value}" for name, value in {"vdd": 3.3, **parameters}.items()]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            cell = match.group(1)
+            if cell not in stand_ins:
+                pytest.fail(f"{bench} includes {cell}, which the test gives no stand-in")
+            line = f".include {CASES / stand_ins[cell]}"
+        deck.append(line)
+    path = folder / f"{bench}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def two_pole(a0, f1, f2):
+    return lambda f: a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+
+
+def crossing(function, level, low, high):
+    """Frequency between low and high where function falls through level, by bisection in log f."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if function(middle) > level:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+# open_loop
+
+@pytest.mark.parametrize("a0", [1e4, 3e5])
+def test_open_loop_gain(tmp_path, a0):
+    figures = run_bench("open_loop", {"furrow_bias": "bias_resistor.spice",
+                                      "furrow_core": "core_two_pole.spice"},
+                        {"vcm": 1.0, "core_a0": a0, "core_f1": 100, "core_f2": 1e9,
+                         "core_vos": 0}, tmp_path)
+    assert figures["gain_db"] == pytest.approx(db(a0), abs=0.05)
+    assert figures["f3db_hz"] == pytest.approx(100, rel=0.05)
+
+
+# unity_loop
+
+@pytest.mark.parametrize("f2", [30e6, 10e6])
+def test_unity_loop_tian(tmp_path, f2):
+    gain = two_pole(1e4, 2e3, f2)
+    ugf = crossing(lambda f: abs(gain(f)), 1.0, 1e3, 1e9)
+    margin = 180 + math.degrees(cmath.phase(gain(ugf)))
+    figures = run_bench("unity_loop", {"furrow_bias": "bias_resistor.spice",
+                                       "furrow_core": "core_two_pole.spice"},
+                        {"vcm": 1.0, "core_a0": 1e4, "core_f1": 2e3, "core_f2": f2,
+                         "core_vos": 0}, tmp_path)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.03)
+
+
+# closed_loop
+
+@pytest.mark.parametrize("a0, f1, f2, rf, rg", [
+    (1e3, 1e4, 1e12, 9e3, 1e3),
+    (1e4, 1e3, 1e6, 7.785e3, 0.865e3),
+])
+def test_closed_loop(tmp_path, a0, f1, f2, rf, rg):
+    loop = two_pole(a0, f1, f2)
+    beta = rg / (rf + rg)
+    closed = lambda f: loop(f) / (1 + beta * loop(f))
+    gain_low = db(closed(1e3))
+    frequencies = [1e3 * 10 ** (k / 2000) for k in range(12001)]
+    peak = max(db(closed(f)) for f in frequencies)
+    start = next(f for f in frequencies if db(closed(f)) == peak)
+    bandwidth = crossing(lambda f: db(closed(f)), gain_low - 3, start, 1e9)
+    figures = run_bench("closed_loop", {"furrow_amp": "amp_two_pole.spice"},
+                        {"amp_a0": a0, "amp_f1": f1, "amp_f2": f2, "amp_rf": rf, "amp_rg": rg},
+                        tmp_path)
+    dc_gain = a0 / (1 + beta * a0)
+    assert figures["gain_error_pct"] == pytest.approx((dc_gain / 10 - 1) * 100, abs=0.01)
+    assert figures["feedback_kohm"] == pytest.approx((rf + rg) / 1e3, rel=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.02)
+    assert figures["peaking_db"] == pytest.approx(peak - gain_low, abs=0.05)
+
+
+# offset
+
+@pytest.mark.parametrize("vos", [1.5e-3, -0.7e-3])
+def test_offset_sign(tmp_path, vos):
+    a0 = 1e6
+    figures = run_bench("offset", {"furrow_bias": "bias_resistor.spice",
+                                   "furrow_core": "core_two_pole.spice"},
+                        {"core_a0": a0, "core_f1": 100, "core_f2": 1e9, "core_vos": vos},
+                        tmp_path)
+    expected = (a0 * vos - 1.0) / (1 + a0) * 1e3
+    assert figures["vos_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+# noise
+
+def test_noise_spot_frequencies(tmp_path):
+    white = math.sqrt(4 * BOLTZMANN * ROOM * 1e6) / 10 * 1e9
+    figures = run_bench("noise", {"furrow_amp": "amp_noise.spice"}, {}, tmp_path)
+    assert figures["vn_1k"] == pytest.approx(white / math.sqrt(1 + 0.1 ** 2), rel=0.01)
+    assert figures["vn_100k"] == pytest.approx(white / math.sqrt(1 + 10 ** 2), rel=0.01)
+
+
+# supply
+
+def test_supply_current(tmp_path):
+    figures = run_bench("supply", {"furrow_amp": "amp_ideal.spice"}, {"amp_rsupply": 2.2e3},
+                        tmp_path)
+    assert figures["idd_ma"] == pytest.approx(1.5, rel=1e-3)
+
+
+# swing
+
+@pytest.mark.parametrize("clip_low, clip_high, expected", [
+    (0.0, 5.0, 0.0),
+    (0.43, 2.5, 0.1 / 2.2 * 100),
+    (0.47, 2.57, 0.07 / 2.2 * 100),
+])
+def test_swing_worst_end(tmp_path, clip_low, clip_high, expected):
+    figures = run_bench("swing", {"furrow_amp": "amp_clip.spice"},
+                        {"clip_low": clip_low, "clip_high": clip_high}, tmp_path)
+    assert figures["error_pct"] == pytest.approx(expected, abs=0.02)
+
+
+# startup
+
+@pytest.mark.parametrize("bias, stage1, stage2", [
+    (3e-6, 2e-6, 1.5e-6),
+    (1.5e-6, 4e-6, 2e-6),
+    (1.5e-6, 2e-6, 3.5e-6),
+])
+def test_startup_latest_current(tmp_path, bias, stage1, stage2):
+    figures = run_bench("startup", {"furrow_bias": "bias_ramped.spice",
+                                    "furrow_core": "core_ramped.spice",
+                                    "furrow_feedback": "feedback_resistor.spice"},
+                        {"bias_settle": bias, "bias_end": 1, "stage1_settle": stage1,
+                         "stage2_settle": stage2}, tmp_path)
+    assert figures["supply_at_start"] == pytest.approx(0, abs=1e-9)
+    assert figures["settle_us"] == pytest.approx(0.99 * max(bias, stage1, stage2) * 1e6, abs=0.03)
+
+
+def test_startup_dead_bias(tmp_path):
+    figures = run_bench("startup", {"furrow_bias": "bias_ramped.spice",
+                                    "furrow_core": "core_ramped.spice",
+                                    "furrow_feedback": "feedback_resistor.spice"},
+                        {"bias_settle": 1e-6, "bias_end": 0.5, "stage1_settle": 1e-6,
+                         "stage2_settle": 1e-6}, tmp_path)
+    assert figures["settle_us"] == pytest.approx(20, abs=1e-6)
+
+
+# missing and garbled cells
+
+FIGURES = {
+    "noise": ["vn_1k", "vn_100k"],
+    "open_loop": ["gain_db"],
+    "unity_loop": ["pm_deg", "ugf_mhz"],
+    "closed_loop": ["gain_error_pct", "feedback_kohm", "bw_mhz", "peaking_db"],
+    "offset": ["vos_mv"],
+    "startup": ["settle_us"],
+    "supply": ["idd_ma"],
+    "swing": ["error_pct"],
+}
+WORKING = {
+    "furrow_bias": "bias_resistor.spice",
+    "furrow_core": "core_two_pole.spice",
+    "furrow_amp": "amp_ideal.spice",
+    "furrow_feedback": "feedback_resistor.spice",
+}
+PARAMETERS = {"vcm": 1.0, "core_a0": 1e4, "core_f1": 100, "core_f2": 1e9, "core_vos": 0,
+              "amp_rsupply": 1e4}
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+@pytest.mark.parametrize("broken", ["missing.spice", "garbled.spice"])
+def test_broken_cell_gives_no_figure(tmp_path, bench, broken):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    driver = "furrow_amp" if "furrow_amp.spice" in text else "furrow_core"
+    figures = run_bench(bench, {**WORKING, driver: broken}, PARAMETERS, tmp_path)
+    assert not set(FIGURES[bench]) & set(figures)
