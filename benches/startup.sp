@@ -4,7 +4,9 @@
 .include ../cells/furrow_feedback.spice
 
 * supply ramp, with the full supply as the DC value for the reference operating point
-VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+.param ramp=1u
+.csparam ramp_time={ramp}
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 VBIAS vdd vddb 0
 VSTAGE1 vdd vdd1 0
 VSTAGE2 vdd vdd2 0
@@ -40,7 +42,8 @@ set stage2_op = "$&stage2_op"
 * ramp from 0 V
 * ngspice starts a transient from the DC value of a PWL source, so we clear it after the op.
 alter VDD dc=0
-tran 10n 20u 0 20n
+let stop = ramp_time + 19e-6
+tran 10n $&stop 0 20n
 let supply_at_start = v(vdd)[0]
 echo "supply_at_start = $&supply_at_start"
 let last = length(time) - 1

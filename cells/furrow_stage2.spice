@@ -8,7 +8,8 @@ XM7 out vbp vdd vdd sg13_hv_pmos w=2304u l=1u ng=256
 
 * common source
 * L of 1.25 um keeps C1 under 2 pF, so p3 = 1/(R_z C1) stays 5 GBW out, with ro6 well above 1 um's.
-* gm/Id near 9 gives gm6 near 7 mS with vdsat under 0.25 V at ff_hot.
+* gm/Id near 9 gives gm6 near 7 mS, with vdsat of 0.20 V at tt and 0.26 V at ff_hot, under the
+* 0.4 V that the lowest output leaves it.
 XM6 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
 
 * Miller capacitor, two cmim units of 5.4 pF, GBW = gm1 / (2 pi C_c) near 23 MHz

@@ -18,13 +18,13 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
    * - R1
      - M6 at the mirror's current density and L is in triode at a 0.4 V output and at vcm = 0.8 V, and the gain falls to 55 to 60 dB.
      - high
-     - M6 is sized for its own job, 480 um by 1.25 um with a vdsat of 0.20 V at tt. The mirror is widened so that Vgs3 comes down towards Vgs6.
+     - M6 is sized for its own job, 480 um by 1.25 um with a vdsat of 0.20 V at tt and 0.26 V at ff_hot. The mirror is widened so that Vgs3 comes down towards Vgs6.
      - open_loop_gain at vcm 0.8 and 1.2 V at every corner, function at ff_hot, and the offset bench's systematic offset with mismatch off.
      - Met. Gain is 87.3 dB at worst (ff_hot, vcm = 0.8 V). The systematic offset from ``signoff sim ... offset --samples 0`` is -0.25 to -0.64 mV, over the 0.5 mV budget at ss_hot (-0.52 mV) and ff_hot (-0.64 mV).
    * - R2
      - Without the mirror's flicker noise the budget is wrong, and a 2 um mirror gives 13.5 to 15 nV/rtHz at 100 kHz and ss_hot.
      - high
-     - The mirror's L is 4 um, not the 6 to 8 um of the plan, because at 6 um its pole fell below 2 GBW. Its flicker term is counted at the corners by .noise.
+     - The mirror's L is 4 um, not the 6 to 8 um of the plan, because at 6 um its pole fell below 2 GBW. At 4 um the pole is near 52 MHz at tt, about 2.2 GBW rather than the 3 GBW of the plan, and the phase margin holds with it. Its flicker term is counted at the corners by .noise.
      - noise_100k at every corner, and a noise breakdown by device at ss_hot for the datasheet.
      - noise_100k met, 9.32 nV/rtHz at ss_hot. The breakdown by device has not been made yet.
    * - R3
@@ -55,8 +55,8 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - A start-up that lets go near zero current leaves the loop to regenerate from leakage, taking 17 to 70 us.
      - medium
      - The start-up senses the loop with a copy of the NMOS diode against a 1 uA pull-up, so it lets go near 1 uA at ss_cold. Its injection when off is 9 pA at ff_hot and 22 fA at ff_cold.
-     - startup at every corner, and a ramp-time sweep from 0.1 to 100 us.
-     - startup met. The ramp sweep has been run on the bias alone at ss_cold and ff_hot with 0.1 and 100 us ramps only, and started in all four. The full sweep is open.
+     - startup at every corner, and the ramp-time sweep ``make ramp_sweep``, run once outside CI.
+     - startup met. ``make ramp_sweep`` ran ramps of 0.1, 1, 10 and 100 us at the five corners, and the bias started in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.12 us after the end of a 10 us ramp, and before the end of a 100 us ramp (results/ramp_sweep.txt).
    * - R8
      - A network of 10.0 kohm drawn is 11.2 kohm at wcs and 125 C.
      - low

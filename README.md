@@ -68,9 +68,18 @@ The cells are hand-written SPICE in cells/, one block a file, and each device ca
 
 The project needs `signoff`, the sign-off command that judges the design, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the model and the layout are still to come.
 
-Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs the test, and `make test` reruns sign-off in a prepared tree. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`.
+Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` first runs the project's own tests in tests/, where each bench deck runs on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`.
 
 A whole CI run takes about a minute on 8 cores, most of it in the 300 mismatch samples of offset_sigma and gain_error_mismatch.
+
+## Sweeps outside CI
+
+Two make targets run sweeps that are too long or too wide for CI, and their results are committed in results/ with the target that made them. Both are on the schematic.
+
+| Target | What it runs | Result |
+| --- | --- | --- |
+| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply and swing at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V) | Every binding row holds. The stretch row noise_1k is missed at ss_bcs_hot (42.0 nV/rtHz) |
+| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners | The bias starts in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.12 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
 
 ## Documents
 
