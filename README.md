@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command that judges the design, togeth
 
 Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` first runs the project's own tests in tests/, where each bench deck runs on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`.
 
-A whole CI run takes about a minute on 8 cores, most of it in the 300 mismatch samples of offset_sigma and gain_error_mismatch.
+A whole CI run on a clean clone took 30 s on 8 cores, most of it in the 300 mismatch samples of offset_sigma and gain_error_mismatch. The project's own tests take under a second.
 
 ## Sweeps outside CI
 
