@@ -104,8 +104,7 @@ def test_closed_loop(tmp_path, a0, f1, f2, rf, rg):
     closed = lambda f: loop(f) / (1 + beta * loop(f))
     gain_low = db(closed(1e3))
     frequencies = [1e3 * 10 ** (k / 2000) for k in range(12001)]
-    peak = max(db(closed(f)) for f in frequencies)
-    start = next(f for f in frequencies if db(closed(f)) == peak)
+    peak, start = max((db(closed(f)), f) for f in frequencies)
     bandwidth = crossing(lambda f: db(closed(f)), gain_low - 3, start, 1e9)
     figures = run_bench("closed_loop", {"furrow_amp": "amp_two_pole.spice"},
                         {"amp_a0": a0, "amp_f1": f1, "amp_f2": f2, "amp_rf": rf, "amp_rg": rg},
@@ -162,15 +161,17 @@ def test_swing_worst_end(tmp_path, clip_low, clip_high, expected):
 
 # startup
 
+STARTUP_STAND_INS = {"furrow_bias": "bias_ramped.spice", "furrow_core": "core_ramped.spice",
+                     "furrow_feedback": "feedback_resistor.spice"}
+
+
 @pytest.mark.parametrize("bias, stage1, stage2", [
     (3e-6, 2e-6, 1.5e-6),
     (1.5e-6, 4e-6, 2e-6),
     (1.5e-6, 2e-6, 3.5e-6),
 ])
 def test_startup_latest_current(tmp_path, bias, stage1, stage2):
-    figures = run_bench("startup", {"furrow_bias": "bias_ramped.spice",
-                                    "furrow_core": "core_ramped.spice",
-                                    "furrow_feedback": "feedback_resistor.spice"},
+    figures = run_bench("startup", STARTUP_STAND_INS,
                         {"bias_settle": bias, "bias_end": 1, "stage1_settle": stage1,
                          "stage2_settle": stage2}, tmp_path)
     assert figures["supply_at_start"] == pytest.approx(0, abs=1e-9)
@@ -178,9 +179,7 @@ def test_startup_latest_current(tmp_path, bias, stage1, stage2):
 
 
 def test_startup_dead_bias(tmp_path):
-    figures = run_bench("startup", {"furrow_bias": "bias_ramped.spice",
-                                    "furrow_core": "core_ramped.spice",
-                                    "furrow_feedback": "feedback_resistor.spice"},
+    figures = run_bench("startup", STARTUP_STAND_INS,
                         {"bias_settle": 1e-6, "bias_end": 0.5, "stage1_settle": 1e-6,
                          "stage2_settle": 1e-6}, tmp_path)
     assert figures["settle_us"] == pytest.approx(20, abs=1e-6)
