@@ -17,8 +17,11 @@ CL out 0 10p
 .control
 set num_threads=1
 * One point a decade lands exactly on 1 kHz and 100 kHz, because meas does not read noise plots.
-noise v(out) VIN dec 1 1e3 1e5
+* The last argument asks for each device's share at every point, which make noise_breakdown reads.
+noise v(out) VIN dec 1 1e3 1e5 1
 setplot noise1
+set filetype=ascii
+write noise.raw all
 let vn_1k = inoise_spectrum[0] * 1e9
 let vn_100k = inoise_spectrum[2] * 1e9
 print frequency

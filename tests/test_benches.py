@@ -5,6 +5,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -136,6 +137,75 @@ def test_noise_spot_frequencies(tmp_path):
     figures = run_bench("noise", {"furrow_amp": "amp_noise.spice"}, {}, tmp_path)
     assert figures["vn_1k"] == pytest.approx(white / math.sqrt(1 + 0.1 ** 2), rel=0.01)
     assert figures["vn_100k"] == pytest.approx(white / math.sqrt(1 + 10 ** 2), rel=0.01)
+
+
+# noise breakdown
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import noise_breakdown  # noqa: E402
+
+
+def divider_raw(folder, **parameters):
+    deck = []
+    for line in (CASES / "noise_divider.sp").read_text().splitlines():
+        deck.append(line)
+        if line.startswith(".param"):
+            deck += [f".param {name}={value}" for name, value in parameters.items()]
+    (folder / "noise_divider.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "noise_divider.sp"], cwd=folder, capture_output=True,
+                   timeout=60)
+    return folder / "noise_divider.raw"
+
+
+@pytest.mark.parametrize("rtop, rbottom", [(1e3, 4e3), (4e3, 1e3)])
+def test_noise_breakdown_divider(tmp_path, rtop, rbottom):
+    raw = divider_raw(tmp_path, rtop=rtop, rbottom=rbottom)
+    totals, rows = noise_breakdown.breakdown(noise_breakdown.read_raw(raw), [1e3, 1e5])
+    top = math.sqrt(4 * BOLTZMANN * ROOM * rtop) * 1e9
+    bottom = math.sqrt(4 * BOLTZMANN * ROOM * rbottom) * rtop / rbottom * 1e9
+    expected = sorted([("rtop", top), ("rbottom", bottom)], key=lambda row: -row[1])
+    assert [noise_breakdown.device_label(device) for device, _ in rows] == [name for name, _ in expected]
+    for (_, values), (_, value) in zip(rows, expected):
+        assert values == pytest.approx([value, value], rel=1e-3)
+    assert totals == pytest.approx([math.hypot(top, bottom)] * 2, rel=1e-3)
+
+
+def test_noise_breakdown_leaves_out_components(tmp_path):
+    raw = noise_breakdown.read_raw(divider_raw(tmp_path, flicker=1e-12))
+    totals, rows = noise_breakdown.breakdown(raw, [1e3, 1e5])
+    assert "onoise_rbottom_1overf" in raw
+    assert sorted(device for device, _ in rows) == ["rbottom", "rtop"]
+    bottom = dict(rows)["rbottom"]
+    assert bottom[0] > 2 * bottom[1]
+
+
+def test_noise_breakdown_bench(tmp_path):
+    run_bench("noise", {"furrow_amp": "amp_noise.spice"}, {}, tmp_path)
+    totals, rows = noise_breakdown.breakdown(
+        noise_breakdown.read_raw(tmp_path / "noise.raw"), [1e3, 1e5])
+    white = math.sqrt(4 * BOLTZMANN * ROOM * 1e6) / 10 * 1e9
+    assert [noise_breakdown.device_label(device) for device, _ in rows] == ["xa.rn"]
+    assert rows[0][1] == pytest.approx([white / math.sqrt(1 + 0.1 ** 2),
+                                        white / math.sqrt(1 + 10 ** 2)], rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no summary", "no 100 kHz"])
+def test_noise_breakdown_refuses(tmp_path, damage):
+    raw = divider_raw(tmp_path)
+    arguments = [str(raw)]
+    if damage == "missing":
+        raw.unlink()
+    elif damage == "truncated":
+        raw.write_text("\n".join(raw.read_text().splitlines()[:-4]) + "\n")
+    elif damage == "no summary":
+        deck = tmp_path / "noise_divider.sp"
+        deck.write_text(deck.read_text().replace("1e3 1e5 1\n", "1e3 1e5\n"))
+        raw.unlink()
+        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=60)
+        assert raw.exists()
+    else:
+        arguments += ["--at", "1e3", "2e5"]
+    assert noise_breakdown.main(arguments) == 1
 
 
 # supply
