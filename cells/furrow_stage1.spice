@@ -12,9 +12,9 @@ XM1 mirror inn tail tail sg13_hv_pmos w=800u l=2u ng=80
 XM2 n1 inp tail tail sg13_hv_pmos w=800u l=2u ng=80
 
 * mirror load
-* L of 4 um cuts the mirror's flicker noise. Its pole then sits near 52 MHz at tt, about 2.2 GBW,
-* and any longer L costs the phase margin at ff_cold.
-* W of 96 um brings Vgs3 down towards Vgs6, which halves the systematic offset.
-XM3 mirror mirror vss vss sg13_hv_nmos w=96u l=4u ng=8
-XM4 n1 mirror vss vss sg13_hv_nmos w=96u l=4u ng=8
+* L of 4 um cuts the mirror's flicker noise, and any longer L lowers its pole and costs the phase
+* margin at ff_cold.
+* W of 120 um brings Vgs3 down towards Vgs6, which holds the systematic offset under 0.5 mV.
+XM3 mirror mirror vss vss sg13_hv_nmos w=120u l=4u ng=10
+XM4 n1 mirror vss vss sg13_hv_nmos w=120u l=4u ng=10
 .ends furrow_stage1

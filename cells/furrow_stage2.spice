@@ -1,14 +1,14 @@
 * furrow_amp second stage with R-C (Black) compensation
 .subckt furrow_stage2 vdd vss vbp n1 out
 
-* current source, 32 bias units for 800 uA
+* current source, 36 bias units for 900 uA
 * Moderate inversion keeps vdsat near 0.15 V at tt, so it stays saturated at a 2.6 V output at ff_hot.
-* 800 uA rather than 600 uA raises gm6 and p2, which buys the phase margin at ff_cold.
-XM7 out vbp vdd vdd sg13_hv_pmos w=2304u l=1u ng=256
+* 900 uA rather than 600 uA raises gm6 and p2, which buys the phase margin at ff_cold.
+XM7 out vbp vdd vdd sg13_hv_pmos w=2592u l=1u ng=288
 
 * common source
 * L of 1.25 um keeps C1 under 2 pF, so p3 = 1/(R_z C1) stays 5 GBW out, with ro6 well above 1 um's.
-* gm/Id near 9 gives gm6 near 7 mS, with vdsat of 0.20 V at tt and 0.26 V at ff_hot, under the
+* gm/Id near 8 gives gm6 near 7.5 mS, with vdsat of 0.21 V at tt and 0.27 V at ff_hot, under the
 * 0.4 V that the lowest output leaves it.
 XM6 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
 

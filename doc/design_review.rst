@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the limits and the plan. They worked concrete cases by hand with the kit's parameters and reported eleven faults, each with its failing case. The plan was fixed for every one and no limit was eased. The table keeps each finding with the test or run that covers it and its status on the current schematic.
 
-The figures in the status column come from ``signoff run signoff/furrow_amp.toml`` on the schematic, unless the row names another run. None comes from an extracted layout or from the model.
+The figures in the status column come from ``signoff run signoff/furrow_amp.toml``, in which every bench simulates furrow_core extracted from its layout with the bias and the feedback network as schematics, unless the row names another run. None comes from the model. Rows R12 to R14 came from a later review of the first cut, made from its cells, decks and runs before the sizes were frozen and the core was drawn. That work changed sizes only, so no new review of the architecture was needed.
 
 .. list-table::
    :header-rows: 1
@@ -20,43 +20,43 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - high
      - M6 is sized for its own job, 480 um by 1.25 um with a vdsat of 0.20 V at tt and 0.26 V at ff_hot. The mirror is widened so that Vgs3 comes down towards Vgs6.
      - open_loop_gain at vcm 0.8 and 1.2 V at every corner, function at ff_hot, and the offset bench's systematic offset with mismatch off.
-     - Met. Gain is 87.3 dB at worst (ff_hot, vcm = 0.8 V). The systematic offset from ``signoff sim ... offset --samples 0`` is -0.25 to -0.64 mV, over the 0.5 mV budget at ss_hot (-0.52 mV) and ff_hot (-0.64 mV).
+     - Met. Gain is 87.4 dB at worst (ff_hot, vcm = 0.8 V). The systematic offset from ``signoff sim ... offset --samples 0`` is -0.17 to -0.40 mV over the five corners, under the 0.5 mV budget since the mirror was widened (R14).
    * - R2
      - Without the mirror's flicker noise the budget is wrong, and a 2 um mirror gives 13.5 to 15 nV/rtHz at 100 kHz and ss_hot.
      - high
      - The mirror's L is 4 um, not the 6 to 8 um of the plan, because at 6 um its pole fell below 2 GBW. At 4 um the pole is near 52 MHz at tt, about 2.2 GBW rather than the 3 GBW of the plan, and the phase margin holds with it. Its flicker term is counted at the corners by .noise.
      - noise_100k at every corner, and a noise breakdown by device at ss_hot for the datasheet.
-     - noise_100k met, 9.32 nV/rtHz at ss_hot. The breakdown by device has not been made yet.
+     - noise_100k met, 9.07 nV/rtHz at ss_hot. ``make noise_breakdown`` gives the breakdown by device (results/noise_breakdown.txt). At 100 kHz the pair gives 45 % of the noise power, the mirror 33 % and R_g 20 %.
    * - R3
      - With C_c of 8 pF the GBW reaches 42 MHz at tt and the phase margin falls to 42 to 53 deg.
      - high
-     - C_c is sized from the simulated gm1 of 1.56 mS, 10.8 pF in two cmim units of 60 um by 60 um, with R_z set for that C_c.
+     - C_c is sized from the simulated gm1 of 1.56 mS at tt, 10.8 pF in two cmim units of 60 um by 60 um, with R_z set for that C_c.
      - phase_margin at every corner and both vcm ends.
-     - Met, 60.3 deg at worst. The worst corner is ff_cold, where GBW is highest, and not ff_hot.
+     - Met, 58.6 deg at worst on the extracted core, and the same in ``signoff run signoff/furrow_core.toml``. The worst corner is ff_cold, where GBW is highest, and not ff_hot.
    * - R4
      - A long M6 makes C1 about 7 pF, so p3 drops to twice GBW.
      - high
      - M6's L is 1.25 um, apart from the mirror's, and its gate capacitance is 1.6 pF at tt.
      - phase_margin, with unity_loop's ugf_mhz beside it.
-     - Met as R3. ugf_mhz is 17.9 to 29.2 MHz over the corners.
+     - Met as R3. In ``signoff run signoff/furrow_core.toml`` ugf_mhz is 18.5 to 30.3 MHz over tt, ss_hot and ff_cold.
    * - R5
      - Sized at ss_cold, M6 and M7 are in triode at both swing ends at ff_hot, with 1.84 times the tt current.
      - medium
      - ff_hot is the corner for headroom. M5, M6 and M7 run near 0.15 to 0.20 V of vdsat at tt.
      - function at ff_hot, open_loop_gain at ff_hot and vcm = 0.8 V, and the supply current at every corner.
-     - Met, function 0.48 % at ff_hot. The bias current at ff_hot is 1.41 times tt, not 1.84. The supply current from ``signoff sim ... supply`` is 0.88 mA at ss_cold and 1.62 mA at ff_hot.
+     - Met, function 0.39 % at worst (ss_hot) and 0.37 % at ff_hot. The bias current at ff_hot is 1.41 times tt, not 1.84. The supply current from ``signoff sim ... supply`` is 0.95 mA at ss_cold and 1.76 mA at ff_hot.
    * - R6
      - A start-up figure measured against each current's own final value reads near 0 for a bias that never starts.
      - medium
      - The startup deck compares each final current with the corner's operating point and prints the whole simulated time when any differs by more than 1 %. It also prints the supply at the start of the ramp, which must be 0 V.
      - startup at every corner, and a planted fault that disables the start-up.
-     - startup met, 1.64 us at worst. The planted fault is not written yet. A bias-only scratch bench with the start-up gate tied off did not start at tt, ss_cold and ff_cold, stayed 1 % short at ss_hot, and started from leakage at 5.3 us at ff_hot, so such a fault fails clearly at four corners and narrowly at ff_hot.
+     - startup met, 1.61 us at worst. The planted fault startup_dead wires the start-up injection's gate to vss. It fails the row at tt, ss_cold, ss_hot and ff_cold, where the bias stays dead or starts from leakage only after 17 us. At ff_hot the leakage starts it in 4.7 us, inside the row.
    * - R7
      - A start-up that lets go near zero current leaves the loop to regenerate from leakage, taking 17 to 70 us.
      - medium
      - The start-up senses the loop with a copy of the NMOS diode against a 1 uA pull-up, so it lets go near 1 uA at ss_cold. Its injection when off is 9 pA at ff_hot and 22 fA at ff_cold.
      - startup at every corner, and the ramp-time sweep ``make ramp_sweep``, run once outside CI.
-     - startup met. ``make ramp_sweep`` ran ramps of 0.1, 1, 10 and 100 us at the five corners, and the bias started in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.12 us after the end of a 10 us ramp, and before the end of a 100 us ramp (results/ramp_sweep.txt).
+     - startup met. ``make ramp_sweep`` ran ramps of 0.1, 1, 10 and 100 us at the five corners on the extracted core, and the bias started in every case. The currents settle within 0.92 us of the start of a 0.1 us ramp, 0.07 us after the end of a 10 us ramp, and before the end of a 100 us ramp (results/ramp_sweep.txt).
    * - R8
      - A network of 10.0 kohm drawn is 11.2 kohm at wcs and 125 C.
      - low
@@ -74,10 +74,28 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - low
      - inp drives M2 and inn drives M1.
      - function_typical.
-     - Met, 0.35 % at tt.
+     - Met, 0.29 % at tt.
    * - R11
      - The CI count was three times too low.
      - low
      - About 350 runs counted.
      - The time of one whole CI run, in the README.
      - Recorded in the README.
+   * - R12
+     - The stretch row noise_1k is missed, 41.6 nV/rtHz at ss_hot and 42.0 at ss_bcs_hot. A .noise run with each device's contribution gives each mirror device about 24 nV/rtHz at the input at 1 kHz and each pair device about 16.5, so the mirror carries two thirds of the noise power there.
+     - low
+     - The breakdown is a make target. Three attempts at the mirror's size are recorded in doc/failures.rst. Each met noise_1k only by giving up margin on a binding row (the phase margin twice, the gain and function once), so none was taken.
+     - noise_1k at every corner, ``make noise_breakdown`` at ss_hot, and ``make crossings``.
+     - Missed, 40.8 nV/rtHz at ss_hot and 41.3 at ss_bcs_hot on the extracted core. Listed in signoff/pending.
+   * - R13
+     - The thinnest margins, the phase margin at ff_cold and the bandwidth at ss_hot, trade against each other through C_c and R_z, and the drawn core adds capacitance on n1, out and the mirror node. The first drawn core read 57.6 deg at ff_cold against 60.3 on the schematic.
+     - medium
+     - C_c, R_z and M6 sit together between the stages with short n1 and out spines. The pair's two gate straps, which ran 0.4 um apart, were set 2.5 um apart, and the second stage was raised from 800 to 900 uA (36 bias units), which costs 0.10 mA at tt.
+     - phase_margin in signoff/furrow_core.toml and every row of signoff/furrow_amp.toml on the extracted core, and ``make crossings`` on the extracted core.
+     - Met, 58.6 deg at ff_cold and 1.72 MHz at ss_hot on the extracted core. The crossings hold both rows (60.3 deg at ss_bcs_cold, 1.76 MHz at ff_wcs_hot at worst).
+   * - R14
+     - The systematic offset is -0.64 mV at ff_hot, over the plan's 0.5 mV budget, because Vgs3 sits above Vgs6 there.
+     - low
+     - The mirror was widened from 96 um to 120 um, which lowers Vgs3. Its lower pole cost 0.8 deg at ff_cold, which the second stage's extra current of R13 pays back.
+     - The offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0``) at the five corners.
+     - Met, -0.17 to -0.40 mV on the extracted core, worst at ff_hot.

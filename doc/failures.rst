@@ -32,3 +32,24 @@ Power-up overshoot in the bias
 ------------------------------
 
 The first start-up device, 1 um by 1 um, pulled vbp so far down during the ramp that the second stage's current source peaked at 2.5 mA, four times its final value, at ss_cold and ff_cold. We lengthened it to 4 um, which halves the peaks and keeps the settle time at 1.3 to 1.6 us.
+
+Noise at 1 kHz over the stretch limit
+-------------------------------------
+
+The first cut read 41.6 nV/rtHz at 1 kHz and ss_hot, and 42.0 at the crossed corner ss_bcs_hot, against the stretch row's 40. ``make noise_breakdown`` shows why. At 1 kHz each mirror device gives 24 nV/rtHz at the input and each pair device 16.5, so the mirror carries two thirds of the noise power there and a third at 100 kHz. The mirror's flicker noise at the input falls as 1/L3, but a longer mirror lowers its pole and costs phase margin at ff_cold, and a narrower one raises Vgs3 and with it the systematic offset. We made three attempts, each judged by ``signoff run signoff/furrow_amp.toml`` on a copy of the project with the attempt's sizes. An attempt counted only if it met noise_1k at every corner and crossing without giving up margin on any binding row.
+
+1. Mirror at 96 um by 6 um, on the first cut's schematic. noise_1k fell to 33.7 nV/rtHz at ss_hot and 34.3 at ss_bcs_hot, but the phase margin fell from 60.3 to 56.0 deg at ff_cold. Rejected.
+2. Mirror at 48 um by 5 um, which keeps the mirror pole, on the first cut's schematic. noise_1k was 38.3 at ss_hot and 38.8 at ss_bcs_hot, and the phase margin held at 60.7 deg. But Vgs3 rose so far above Vgs6 that M4 neared triode at ff_hot. The open-loop gain fell from 87.3 to 82.6 dB, the systematic offset grew to -1.64 mV and the function error to 0.96 %. Rejected.
+3. Mirror at 120 um by 4.5 um on the settled sizes, with the core extracted. noise_1k was 38.2 at ss_hot and 38.7 at ss_bcs_hot, and the bandwidth rose to 1.72 MHz. The phase margin fell from 58.6 to 57.5 deg at ff_cold. Rejected.
+
+The stretch row stays missed at 40.8 nV/rtHz at ss_hot on the extracted core, and it is listed in signoff/pending. A chopper around the first stage would remove the flicker noise of the pair and the mirror together.
+
+Phase margin lost to the drawn core's wiring
+--------------------------------------------
+
+The first drawn core read 57.6 deg at ff_cold against 60.3 on the schematic with estimated wire loads, while the bandwidth at ss_hot held at 1.72 MHz. We removed the extracted capacitors net by net from the unity_loop deck at ff_cold. The largest losses came from the mirror node (about 250 fF), the two inputs (about 440 fF each, of which 104 fF lay between them) and n1 (about 270 fF). The coupling between the inputs came from the pair's two gate straps, which ran 0.4 um apart along every row. The kit's Magic rules also count poly capacitance to the substrate or well over every gate (about 0.09 fF/um2), so the pair's gates add about 140 fF from each input to the tail and M6's gates about 50 fF on n1 on top of the devices' own gate capacitance. We set the gate straps 2.5 um apart, which gave back 0.2 deg, and raised the second stage from 32 to 36 bias units (800 to 900 uA). The extracted core now reads 58.6 deg at ff_cold and 1.72 MHz at ss_hot, for 0.10 mA more supply current at tt (1.25 mA).
+
+Systematic offset over its budget
+---------------------------------
+
+The first cut's systematic offset was -0.64 mV at ff_hot, over the 0.5 mV budget of the plan, because Vgs3 sat above Vgs6 there. We widened the mirror from 96 um to 120 um, which lowers Vgs3. The offset with mismatch off is now -0.17 to -0.40 mV over the five corners on the extracted core (``signoff sim signoff/furrow_amp.toml offset --samples 0``). The wider mirror has a lower pole and cost 0.8 deg at ff_cold, which the second stage's extra current above pays back.

@@ -1,0 +1,291 @@
+# furrow_core on the kit's PCells: placement and straight wires only
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"))
+import sg13g2_pycell_lib  # noqa: E402, F401 (registers the library SG13_dev)
+
+# Schematic sizes: total w and l in um and total fingers, drawn as equal units of an even finger count
+M5 = dict(w=864, l=1, ng=96, units=12)
+M1_M2 = dict(w=800, l=2, ng=80, units=8)  # each side of the pair
+M3_M4 = dict(w=120, l=4, ng=10, units=5)  # each side of the mirror
+M7 = dict(w=2592, l=1, ng=288, units=36)
+M6 = dict(w=480, l=1.25, ng=48, units=6)
+CC = dict(w=60, l=60)  # each of two
+RZ = dict(w=4, l=10)
+
+PAIR_ROWS = 4
+M7_ROWS = 4
+GAP = 1.0  # between units in a row
+BAND = 0.6  # strap height
+SPINE = 1.0  # spine width, on a 2 um pitch
+WELL_GAP = 5.0  # between blocks of different wells
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("furrow_core")
+
+ACTIV, POLY, NWELL, PSD, TGO = [layout.layer(*pair) for pair in [(1, 0), (5, 0), (31, 0), (14, 0), (44, 0)]]
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+METAL = {level: layout.layer(*pair) for level, pair in METAL.items()}
+LABEL = layout.layer(30, 25)
+
+# cut up to each metal level: layer, size, space, enclosure
+CUT = {1: ((6, 0), 0.16, 0.18, 0.07),
+       2: ((19, 0), 0.19, 0.29, 0.05),
+       3: ((29, 0), 0.19, 0.29, 0.05),
+       4: ((49, 0), 0.19, 0.29, 0.05),
+       5: ((66, 0), 0.19, 0.29, 0.05),
+       6: ((125, 0), 0.42, 0.42, 0.42)}
+
+wires = {level: [] for level in METAL}
+pcells = {}
+
+
+def rect(layer, box):
+    top.shapes(layer).insert(box)
+
+
+def cuts(level, box):
+    """Fill a box with the cuts from metal level - 1 (or poly) to level."""
+    layer, size, space, margin = CUT[level]
+    area = box.to_itype(layout.dbu)
+    size, pitch, margin = [round(v / layout.dbu) for v in (size, size + space, margin)]
+    columns = (area.width() - 2 * margin - size) // pitch + 1
+    rows = (area.height() - 2 * margin - size) // pitch + 1
+    assert columns > 0 and rows > 0, f"no room for a cut to level {level} in {box}"
+    x0 = area.left + (area.width() - (columns - 1) * pitch - size) // 10 * 5
+    y0 = area.bottom + (area.height() - (rows - 1) * pitch - size) // 10 * 5
+    shapes = top.shapes(layout.layer(*layer))
+    for i in range(columns):
+        for j in range(rows):
+            shapes.insert(pya.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size))
+
+
+def wire(net, level, x1, y1, x2, y2):
+    """Metal of a net, with cuts wherever it overlaps the same net one level down."""
+    box = pya.DBox(x1, y1, x2, y2)
+    rect(METAL[level], box)
+    for other_net, other in wires.get(level - 1, []):
+        if other_net == net and other.overlaps(box):
+            cuts(level, box & other)
+    wires[level].append((net, box))
+    return box
+
+
+def spine(net, x, *extra_y):
+    """Vertical Metal3 through every Metal2 strap of the net that reaches x, and through extra_y."""
+    ys = list(extra_y)
+    for other_net, other in wires[2]:
+        if other_net == net and other.left <= x and other.right >= x + SPINE:
+            ys += [other.bottom, other.top]
+    return wire(net, 3, x, min(ys), x + SPINE, max(ys))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return pcells[key]
+
+
+def place(cell, x, y, rotation=0):
+    trans = pya.DTrans(rotation, False, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def boxes(cell, layer, trans=pya.DTrans()):
+    return sorted((trans * shape.dbbox() for shape in cell.each_shape(layer)), key=lambda box: box.left)
+
+
+def unit(kind, size):
+    units = size["units"]
+    assert size["ng"] % (2 * units) == 0, f"{size} does not split into units of an even finger count"
+    return pcell(kind, w=f"{size['w'] / units:g}u", l=f"{size['l']:g}u", ng=size["ng"] // units)
+
+
+def extent(cell, layer):
+    area = pya.DBox()
+    for box in boxes(cell, layer):
+        area += box
+    return area
+
+
+def row_width(kind, size, count):
+    return count * (extent(unit(kind, size), ACTIV).width() + GAP) - GAP
+
+
+def row(kind, size, x, bottom, units, tie, reach):
+    """Equal MOS units side by side, each (gate, drain, source); a dummy has all three equal.
+
+    Straps run on Metal2 across the row and on to the spines, at reach[0] for the nets in reach[2]
+    and at reach[1] for the others: source and drain over the active, gates below, the tie above.
+    """
+    device = unit(kind, size)
+    active = extent(device, ACTIV)
+    strips = boxes(device, METAL[1])
+    gates = boxes(device, POLY)
+    finger, pitch = active.height(), active.width() + GAP
+    end = x + len(units) * pitch - GAP
+    dummy = [len(set(nets)) == 1 for nets in units]
+    channel_nets = list(dict.fromkeys([u[2] for u in units] + [u[1] for u, d in zip(units, dummy) if not d]))
+    gate_nets = list(dict.fromkeys(u[0] for u, d in zip(units, dummy) if not d))
+    band = {net: round(finger * (i + 0.5) / len(channel_nets) / 0.005) * 0.005 for i, net in enumerate(channel_nets)}
+    y = bottom + 1.5 + 2.5 * (len(gate_nets) - 1)
+
+    for i, (gate, drain, source) in enumerate(units):
+        ux = x + i * pitch
+        place(device, ux, y)
+
+        # source and drain pads, even strips are sources
+        for k, strip in enumerate(strips):
+            net = drain if k % 2 else source
+            cx, cy = ux + strip.center().x, y + band[net]
+            wire(net, 1, cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
+
+        # gate strap below the end caps, its contacts clear of the active
+        poly = pya.DBox(ux + gates[0].left, y - 0.70, ux + gates[-1].right, y - 0.18)
+        rect(POLY, poly)
+        cuts(1, poly)
+        wire(gate, 1, ux, bottom, ux + active.width(), y - 0.30)
+        if dummy[i]:
+            for strip in strips:
+                wire(gate, 1, ux + strip.left, y - 0.30, ux + strip.right, y)
+
+    # straps
+    def strap(net, y1, y2):
+        left = net in reach[2]
+        wire(net, 2, reach[0] if left else x, y1, end if left else reach[1], y2)
+
+    for net in channel_nets:
+        strap(net, y + band[net] - BAND / 2, y + band[net] + BAND / 2)
+    for j, net in enumerate(gate_nets):
+        strap(net, y - 1.5 - 2.5 * j, y - 0.9 - 2.5 * j)
+
+    # tie
+    tie_y = y + finger + 1.2
+    tap = pcell("ntap1" if kind == "pmosHV" else "ptap1", w=f"{round(end - x, 3):g}u", l="1u")
+    trans = place(tap, x, tie_y)
+    wires[1] += [(tie, box) for box in boxes(tap, METAL[1], trans)]
+    strap(tie, tie_y, tie_y + 1.0)
+
+    if kind == "pmosHV":
+        rect(PSD, pya.DBox(x - 0.18, y - 0.9, end + 0.18, y + finger + 0.4))
+    return pya.DBox(x, bottom, end, tie_y + 1.0)
+
+
+def stack(kind, size, x, bottom, patterns, nets, tie, reach):
+    """Rows one above the other; patterns are strings of keys into nets."""
+    area = pya.DBox()
+    for pattern in patterns:
+        area += row(kind, size, x, bottom, [nets[key] for key in pattern], tie, reach)
+        bottom = area.top + 0.6
+    return area
+
+
+def well(area, nwell):
+    margin = 1.0 if nwell else 0.62
+    outline = area.enlarged(pya.DVector(margin, margin))
+    rect(TGO, outline)
+    if nwell:
+        rect(NWELL, outline)
+
+
+def label(net, box):
+    top.shapes(LABEL).insert(pya.DText(net, pya.DTrans(box.center().x, box.center().y)))
+
+
+# Floorplan, left to right: input spines, stage 1, n1 and bias spines with R_z below, stage 2,
+# output spine, C_c.
+assert M1_M2["units"] % 8 == 0, "the pair's common centroid takes units in multiples of 8"
+pair_units = ["D" + ("ABBA" if i % 2 == 0 else "BAAB") * (M1_M2["units"] // 8) + "D" for i in range(PAIR_ROWS)]
+assert M7["units"] % M7_ROWS == 0, f"M7's units do not fill {M7_ROWS} equal rows"
+m7_per_row = M7["units"] // M7_ROWS
+stage1_x = 12.0
+stage1_end = stage1_x + max(row_width("pmosHV", M5, M5["units"]),
+                            row_width("pmosHV", M1_M2, len(pair_units[0])),
+                            row_width("nmosHV", M3_M4, 2 * M3_M4["units"]))
+stage2_x = stage1_end + 17.5
+stage2_end = stage2_x + max(row_width("pmosHV", M7, m7_per_row), row_width("nmosHV", M6, M6["units"]))
+input_spines = {net: 1.0 + 2 * i for i, net in enumerate(["vdd1", "tail", "inn", "inp", "mirror"])}
+stage1_spines = {net: stage1_end + 1.5 + 2 * i for i, net in enumerate(["n1", "vbp", "vss"])}
+stage2_spines = {net: stage2_x - 8.0 + 2 * i for i, net in enumerate(["n1", "vbp", "vss", "vdd2"])}
+stage1_reach = (0.5, stage1_end + 7.5, set(input_spines))
+stage2_reach = (stage2_x - 9.0, stage2_end + 4.8, set(stage2_spines))
+out_spine = stage2_end + 1.8
+
+# R_z, turned to lie under the n1 spines, its first head on stage 1's n1 spine
+resistor = pcell("rppd", w=f"{RZ['w']:g}u", l=f"{RZ['l']:g}u")
+heads = boxes(resistor, METAL[1], pya.DTrans(1, False, 0, 0))
+rz_x = stage1_spines["n1"] + SPINE / 2 - heads[0].center().x
+heads = boxes(resistor, METAL[1], place(resistor, rz_x, 0.0, rotation=1))
+rz_top = max(head.top for head in heads)
+rows_bottom = rz_top + 3.0
+
+# stage 1, bottom up: mirror, pair, tail
+mirror_nets = {"A": ("mirror", "mirror", "vss"), "B": ("mirror", "n1", "vss")}
+mirror = stack("nmosHV", M3_M4, stage1_x, rows_bottom, ["AB" * M3_M4["units"]], mirror_nets, "vss", stage1_reach)
+pair_nets = {"A": ("inn", "mirror", "tail"), "B": ("inp", "n1", "tail"), "D": ("tail",) * 3}
+pair = stack("pmosHV", M1_M2, stage1_x, mirror.top + WELL_GAP, pair_units, pair_nets, "tail", stage1_reach)
+tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {"T": ("vbp", "tail", "vdd1")},
+             "vdd1", stage1_reach)
+
+# stage 2, bottom up: M6, M7
+m6 = stack("nmosHV", M6, stage2_x, rows_bottom, ["S" * M6["units"]], {"S": ("n1", "out", "vss")}, "vss", stage2_reach)
+m7 = stack("pmosHV", M7, stage2_x, m6.top + WELL_GAP, ["P" * m7_per_row] * M7_ROWS, {"P": ("vbp", "out", "vdd2")},
+           "vdd2", stage2_reach)
+for area, nwell in [(mirror, False), (pair, True), (tail, True), (m6, False), (m7, True)]:
+    well(area, nwell)
+
+# R_z heads: n1 up to the spine, zero up to Metal5
+n1_head, zero_head = heads
+wires[1] += [("n1", n1_head), ("zero", zero_head)]
+wire("n1", 2, n1_head.center().x - 0.6, n1_head.bottom, n1_head.center().x + 0.6, n1_head.top)
+for level in (2, 3, 4):
+    wire("zero", level, zero_head.center().x - 0.5, zero_head.bottom, zero_head.center().x + 0.5, zero_head.top)
+
+# C_c, two units abutted so that their bottom plates merge, top plates joined on TopMetal1
+cap = pcell("cmim", w=f"{CC['w']:g}u", l=f"{CC['l']:g}u")
+cap_x = out_spine + 5.6
+plate = extent(cap, METAL[5])
+for i in range(2):
+    trans = place(cap, cap_x, -plate.bottom + i * plate.height())
+    wires[5] += [("zero", box) for box in boxes(cap, METAL[5], trans)]
+    wires[6] += [("out", box) for box in boxes(cap, METAL[6], trans)]
+top_plates = [box for net, box in wires[6]]
+wire("zero", 5, zero_head.center().x - 0.5, zero_head.bottom, cap_x, zero_head.top)
+wire("out", 6, cap_x + 10, top_plates[0].top - 2, cap_x + CC["w"] - 10, top_plates[1].bottom + 2)
+
+# spines and the bridges between them
+n1_bridge = (rz_top + 0.6, rz_top + 1.6)
+vss_bridge = (rows_bottom + 2.0, rows_bottom + 3.0)
+vbp_bridge = (m7.top - 2.0, m7.top - 1.0)
+out_tab = (m6.top + 2.0, m6.top + 12.0)
+for net, x in input_spines.items():
+    spine(net, x)
+spine("n1", stage1_spines["n1"], *n1_bridge)
+spine("vbp", stage1_spines["vbp"], *vbp_bridge)
+spine("vss", stage1_spines["vss"], *vss_bridge)
+spine("n1", stage2_spines["n1"], *n1_bridge)
+spine("vbp", stage2_spines["vbp"], *vbp_bridge)
+spine("vss", stage2_spines["vss"], *vss_bridge)
+spine("vdd2", stage2_spines["vdd2"])
+spine("out", out_spine, *out_tab)
+for net, bridge in [("n1", n1_bridge), ("vss", vss_bridge), ("vbp", vbp_bridge)]:
+    wire(net, 4, stage1_spines[net], bridge[0], stage2_spines[net] + SPINE, bridge[1])
+
+# output tab from the spine to the top plate
+wire("out", 4, out_spine, out_tab[0], out_spine + 3.0, out_tab[1])
+wire("out", 5, out_spine, out_tab[0], out_spine + 3.0, out_tab[1])
+wire("out", 6, out_spine, out_tab[0], top_plates[0].left + 2.0, out_tab[1])
+
+# ports
+for net, box in wires[3]:
+    if net in ("vdd1", "vdd2", "vss", "vbp", "inp", "inn", "out"):
+        label(net, box)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/furrow_core.gds")

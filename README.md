@@ -19,43 +19,43 @@ furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivere
 
 ## Results
 
-The figures below come from `signoff run signoff/furrow_amp.toml`, the run that CI makes, on the schematic with estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout, and none comes from the model. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and over both input common modes where the row asks for them.
+The figures below come from `signoff run signoff/furrow_amp.toml`, the run that CI makes. Every bench simulates furrow_core as extracted from its layout (capacitance only), with the bias and the feedback network as schematics, so the source column reads "extracted core". No figure comes from the model yet. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and over both input common modes where the row asks for them.
 
 | Row | Limit | Worst | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| noise_100k | at most 12 nV/rtHz | 9.32 nV/rtHz | ss_hot | schematic | met |
-| open_loop_gain | at least 80 dB | 87.3 dB | ff_hot, vcm = 0.8 V | schematic | met |
-| phase_margin | at least 55 deg | 60.3 deg | ff_cold, vcm = 0.8 V | schematic | met |
-| bandwidth | at least 1.5 MHz | 1.71 MHz | ss_hot | schematic | met |
-| offset_sigma | at most 2 mV | 0.53 mV | ff_hot, 30 samples | schematic | met |
-| startup | at most 5 us | 1.64 us | ss_hot | schematic | met |
-| supply_current | at most 1.5 mA | 1.15 mA | tt | schematic | met |
-| function_typical | at most 1 % | 0.35 % | tt | schematic | met |
-| function | at most 1 % | 0.48 % | ff_hot | schematic | met |
+| noise_100k | at most 12 nV/rtHz | 9.07 nV/rtHz | ss_hot | extracted core | met |
+| open_loop_gain | at least 80 dB | 87.4 dB | ff_hot, vcm = 0.8 V | extracted core | met |
+| phase_margin | at least 55 deg | 58.6 deg | ff_cold, vcm = 0.8 V | extracted core | met |
+| bandwidth | at least 1.5 MHz | 1.72 MHz | ss_hot | extracted core | met |
+| offset_sigma | at most 2 mV | 0.36 mV | ff_hot, 30 samples | extracted core | met |
+| startup | at most 5 us | 1.61 us | ss_hot | extracted core | met |
+| supply_current | at most 1.5 mA | 1.25 mA | tt | extracted core | met |
+| function_typical | at most 1 % | 0.29 % | tt | extracted core | met |
+| function | at most 1 % | 0.39 % | ss_hot | extracted core | met |
 | model_agreement | within 15 % | none | | | open, no model yet |
 | model_bandwidth | at least 1.5 MHz | none | | | open, no model yet |
-| noise_1k (stretch) | at most 40 nV/rtHz | 41.6 nV/rtHz | ss_hot | schematic | missed |
-| gain_error (stretch) | within 0.3 % | -0.080 % | ff_hot | schematic | met |
-| gain_error_mismatch (stretch) | within 0.3 % | -0.247 % | ff_hot, 30 samples | schematic | met |
+| noise_1k (stretch) | at most 40 nV/rtHz | 40.8 nV/rtHz | ss_hot | extracted core | missed |
+| gain_error (stretch) | within 0.3 % | -0.080 % | ff_hot | extracted core | met |
+| gain_error_mismatch (stretch) | within 0.3 % | -0.188 % | ff_hot, 30 samples | extracted core | met |
 
-The binding rows hold after extraction in the specification, so a row met here is met on the schematic only. Everything still open is listed in signoff/pending, which `make test` prints at its end.
+The drawn core is also judged on its own by `signoff run signoff/furrow_core.toml`. It has no DRC errors, matches its schematic in LVS, and holds the phase margin after extraction at tt (68.1 deg), ss_hot (75.3 deg) and ff_cold (58.6 deg), with furrow_bias as a plain schematic. Everything still open is listed in signoff/pending, which `make test` prints at its end.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
 | furrow_bias | vdd vss vbp | beta multiplier with K = 4, 3.5 kohm rppd R_bias, 25 uA a branch at tt, start-up that lets go near 1 uA of loop current |
-| furrow_stage1 | vdd vss vbp inp inn n1 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well, 96 um by 4 um NMOS mirror |
-| furrow_stage2 | vdd vss vbp n1 out | 800 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
+| furrow_stage1 | vdd vss vbp inp inn n1 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well, 120 um by 4 um NMOS mirror |
+| furrow_stage2 | vdd vss vbp n1 out | 900 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
 | furrow_feedback | out fb ref vss | ten equal rppd units of 0.865 kohm, nine in R_f and one in R_g |
-| furrow_core | vdd1 vdd2 vss vbp inp inn out | stage 1 on vdd1 and stage 2 on vdd2, the unit that will be laid out |
+| furrow_core | vdd1 vdd2 vss vbp inp inn out | stage 1 on vdd1 and stage 2 on vdd2, drawn in layout/furrow_core.py |
 | furrow_amp | vdd vss inp ref out | bias, core and feedback, with inn tied to fb |
 
 The cells are hand-written SPICE in cells/, one block a file, and each device carries the reason for its size. The benches in benches/ are plain ngspice decks. Each drives the input through 1 kohm, loads the output with 10 pF, and prints its figures as `name = number`.
 
 | Bench | What it measures |
 | --- | --- |
-| noise | input-referred noise at 1 kHz and 100 kHz, gain 10, noiseless source |
+| noise | input-referred noise at 1 kHz and 100 kHz, gain 10, noiseless source, with each device's share written for `make noise_breakdown` |
 | open_loop | open-loop gain, loop closed at DC by 1 GH with 1 F holding inn at AC ground |
 | unity_loop | phase margin and unity-gain frequency from a Tian probe at inn |
 | closed_loop | bandwidth, DC gain error and the feedback network's resistance |
@@ -64,22 +64,50 @@ The cells are hand-written SPICE in cells/, one block a file, and each device ca
 | supply | idle supply current at the end of a transient |
 | swing | output error while the ideal output sweeps 0.4 to 2.6 V |
 
+## Layout
+
+![furrow_core layout](doc/furrow_core_layout.png)
+
+furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 357 um by 123 um. From left to right it holds the input spines, stage 1, the n1 and bias spines with R_z beneath them, stage 2, the output spine and C_c.
+
+| Device | Drawn as |
+| --- | --- |
+| M1, M2 (pair) | 8 units a side of 100 um by 2 um in four rows, ABBA and BAAB in alternate rows, with a shorted dummy at each row end, in their own n-well on tail |
+| M3, M4 (mirror) | 5 units a side of 24 um by 4 um, interdigitated in one row |
+| M5 (tail) | 12 bias units of 72 um by 1 um in one row, on the vdd1 well |
+| M7 (output source) | 36 bias units of 72 um by 1 um in four rows, on the vdd2 well |
+| M6 (common source) | 6 units of 80 um by 1.25 um in one row below M7, next to R_z |
+| C_c | two cmim of 60 um by 60 um, their bottom plates abutted |
+| R_z | one rppd strip of 4 um by 10 um under the n1 spines |
+
+The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each input to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
+
 ## Use
 
-The project needs `signoff`, the sign-off command that judges the design, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the model and the layout are still to come.
+The project needs `signoff`, the sign-off command that judges the design, together with ngspice, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml ends in SIGNOFF PASS and signoff/furrow_amp.toml in SIGNOFF OPEN, because the model is still to come.
 
-Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` first runs the project's own tests in tests/, where each bench deck runs on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`.
+Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS, runs the project's own tests in tests/, where each bench deck runs on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
 
-A whole CI run on a clean clone took 30 s on 8 cores, most of it in the 300 mismatch samples of offset_sigma and gain_error_mismatch. The project's own tests take under a second.
+A whole CI run on a clean clone took CI_MINUTES on 8 cores, most of it in the 300 mismatch samples of offset_sigma and gain_error_mismatch on the extracted core. The project's own tests take under a second.
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and it must turn a passing item into a failing one.
+
+| Fault | Configuration | What it plants | Caught by |
+| --- | --- | --- | --- |
+| startup_dead | furrow_amp | the start-up injection's gate wired to vss, so it never conducts | startup, at tt, ss_cold, ss_hot and ff_cold (at ff_hot the bias starts from leakage within 5 us) |
+| pair_unit_swapped | furrow_core | one unit of M1 drawn as M2 in every second row of the pair's centroid | lvs |
 
 ## Sweeps outside CI
 
-Two make targets run sweeps that are too long or too wide for CI, and their results are committed in results/ with the target that made them. Both are on the schematic.
+Three make targets run sweeps that are too long or too wide for CI, and their results are committed in results/ with the target that made them.
 
 | Target | What it runs | Result |
 | --- | --- | --- |
-| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply and swing at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V) | Every binding row holds. The stretch row noise_1k is missed at ss_bcs_hot (42.0 nV/rtHz) |
-| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners | The bias starts in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.12 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
+| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply and swing at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), on the extracted core | Every binding row holds. The stretch row noise_1k is missed at ss_bcs_hot (41.3 nV/rtHz) |
+| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, on the extracted core | The bias starts in every case. The currents settle within 0.92 us of the start of a 0.1 us ramp, 0.07 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
+| `make noise_breakdown` | .noise with each device's contribution at ss_hot, 1 kHz and 100 kHz, on the schematic so that the devices keep their names | At 1 kHz the mirror gives two thirds of the noise power and the pair a third. At 100 kHz the pair gives 45 %, the mirror 33 % and R_g 20 % |
 
 ## Documents
 
