@@ -50,7 +50,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - medium
      - The startup deck compares each final current with the corner's operating point and prints the whole simulated time when any differs by more than 1 %. It also prints the supply at the start of the ramp, which must be 0 V.
      - startup at every corner, and a planted fault that disables the start-up.
-     - startup met, 1.61 us at worst. The planted fault startup_dead wires the start-up injection's gate to vss. It fails the row at tt, ss_cold, ss_hot and ff_cold, where the bias stays dead or starts from leakage only after 17 us. At ff_hot the leakage starts it in 4.7 us, inside the row.
+     - startup met, 1.61 us at worst. The planted fault startup_dead wires the start-up injection's gate to vss. On the extracted core it fails the row at every corner. The bias stays dead for the whole 20 us at tt, ss_cold, ss_hot and ff_cold, and leakage starts it only after 11.1 us at ff_hot.
    * - R7
      - A start-up that lets go near zero current leaves the loop to regenerate from leakage, taking 17 to 70 us.
      - medium
@@ -80,7 +80,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - low
      - About 350 runs counted.
      - The time of one whole CI run, in the README.
-     - Recorded in the README.
+     - A whole CI run on a clean clone took 4 min 43 s on 8 cores with the core extracted.
    * - R12
      - The stretch row noise_1k is missed, 41.6 nV/rtHz at ss_hot and 42.0 at ss_bcs_hot. A .noise run with each device's contribution gives each mirror device about 24 nV/rtHz at the input at 1 kHz and each pair device about 16.5, so the mirror carries two thirds of the noise power there.
      - low

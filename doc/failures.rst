@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the amplifier was brought up, with its cause and the fix. Figures are from ``signoff sim`` runs on the schematic.
+Each failure met while the amplifier was brought up, with its cause and the fix. Figures are from ``signoff sim`` and ``signoff run``, on the schematic until the core was drawn and on the extracted core after, as each section says.
 
 Phase margin of 42 deg in unity gain
 ------------------------------------
