@@ -59,9 +59,9 @@ def read_raw(path):
 
 def device_totals(vectors):
     """The per-device output noise vectors, leaving out each device's own components."""
-    devices = [name for name in vectors if name.startswith(PREFIX) and name != "onoise_spectrum"]
-    return {name[len(PREFIX):]: vectors[name] for name in devices
-            if not any(other != name and name.startswith(other + "_") for other in devices)}
+    devices = {name for name in vectors if name.startswith(PREFIX) and name != "onoise_spectrum"}
+    return {name[len(PREFIX):]: vectors[name] for name in sorted(devices)
+            if not any(name[:k] in devices for k, letter in enumerate(name) if letter == "_")}
 
 
 def breakdown(vectors, frequencies, tolerance=0.01):
