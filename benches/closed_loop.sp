@@ -35,5 +35,9 @@ let bw_mhz = bw_hz / 1e6
 let peaking_db = peak_db - gain_low
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* curve for the datasheet
+set filetype=ascii
+write closed_loop.raw v(out)
 .endc
 .end

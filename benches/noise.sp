@@ -27,5 +27,11 @@ let vn_100k = inoise_spectrum[2] * 1e9
 print frequency
 echo "vn_1k = $&vn_1k"
 echo "vn_100k = $&vn_100k"
+
+* spectrum for the datasheet
+* It runs after the figures above so that none of them moves; its spectral plot is noise3.
+noise v(out) VIN dec 10 1 1e7
+setplot noise3
+write noise_spectrum.raw inoise_spectrum
 .endc
 .end

@@ -26,5 +26,10 @@ ac dec 10 0.01 1e9
 let gain = vdb(out) - vdb(inp)
 meas ac gain_db find gain at=0.1
 meas ac f3db_hz when gain=gain_db-3
+
+* curves for the datasheet
+let phase_deg = 180 / pi * cph(v(out) / v(inp))
+set filetype=ascii
+write open_loop.raw gain phase_deg
 .endc
 .end

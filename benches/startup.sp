@@ -63,5 +63,9 @@ else
   let settle_us = late * 1e6
 end
 echo "settle_us = $&settle_us"
+
+* currents for the datasheet
+set filetype=ascii
+write startup.raw i(VBIAS) i(VSTAGE1) i(VSTAGE2)
 .endc
 .end

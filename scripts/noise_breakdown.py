@@ -13,7 +13,7 @@ class RawError(Exception):
 
 
 def read_raw(path):
-    """Return {vector name: list of values} from an ASCII raw file with one real plot."""
+    """Return {vector name: list of values} from an ASCII raw file with one real or complex plot."""
     lines = Path(path).read_text().splitlines()
     header = {}
     index = 0
@@ -28,8 +28,9 @@ def read_raw(path):
         points = int(header["No. Points"])
     except (KeyError, ValueError):
         raise RawError(f"{path}: no variable or point count")
-    if header.get("Flags") != "real":
-        raise RawError(f"{path}: not a real plot")
+    flags = header.get("Flags")
+    if flags not in ("real", "complex"):
+        raise RawError(f"{path}: neither a real nor a complex plot")
 
     names = []
     for line in lines[index + 1:index + 1 + count]:
@@ -47,7 +48,7 @@ def read_raw(path):
         if not fields:
             continue
         try:
-            numbers.append(float(fields[-1]))
+            numbers.append(float(fields[-1]) if flags == "real" else complex_value(fields[-1]))
         except ValueError:
             raise RawError(f"{path}: unreadable value line {line!r}")
         if len(fields) == 2 and fields[0] != str((len(numbers) - 1) // count):
@@ -55,6 +56,11 @@ def read_raw(path):
     if len(numbers) != count * points:
         raise RawError(f"{path}: {len(numbers)} values, expected {count} x {points}")
     return {name: numbers[k::count] for k, name in enumerate(names)}
+
+
+def complex_value(text):
+    real, imaginary = text.split(",")
+    return complex(float(real), float(imaginary))
 
 
 def device_totals(vectors):

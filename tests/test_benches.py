@@ -208,6 +208,23 @@ def test_noise_breakdown_refuses(tmp_path, damage):
     assert noise_breakdown.main(arguments) == 1
 
 
+# complex raw files
+
+def test_read_raw_open_loop_curves(tmp_path):
+    run_bench("open_loop", {"furrow_bias": "bias_resistor.spice",
+                            "furrow_core": "core_two_pole.spice"},
+              {"vcm": 1.0, "core_a0": 1e4, "core_f1": 100, "core_f2": 1e6, "core_vos": 0},
+              tmp_path)
+    curves = noise_breakdown.read_raw(tmp_path / "open_loop.raw")
+    gain = two_pole(1e4, 100, 1e6)
+    assert len(curves["frequency"]) == 111
+    for frequency, gain_db, phase_deg in zip(curves["frequency"], curves["gain"],
+                                             curves["phase_deg"]):
+        expected = gain(frequency.real)
+        assert gain_db.real == pytest.approx(db(expected), abs=0.05)
+        assert phase_deg.real == pytest.approx(math.degrees(cmath.phase(expected)), abs=0.1)
+
+
 # supply
 
 def test_supply_current(tmp_path):

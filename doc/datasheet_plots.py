@@ -1,0 +1,131 @@
+# Draws the datasheet's plots into doc/; run by `make datasheet_plots`
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from noise_breakdown import RawError, read_raw  # noqa: E402
+
+CONFIG = "signoff/furrow_amp.toml"
+THREE_CORNERS = ["tt", "ss_hot", "ff_cold"]
+LINE_STYLES = {"tt": "-", "ss_hot": "--", "ff_cold": "-."}
+FIVE_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+class PlotError(Exception):
+    pass
+
+
+def simulate(bench, corner, raw, names, at=None):
+    """Run one bench at one corner and return the named vectors of the raw file it wrote."""
+    # No plot uses mismatch, so --samples 0 leaves out the sample runs.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    folder = corner
+    if at:
+        command += ["--at", at]
+        folder += "_" + at.replace("=", "_")
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        raise PlotError(f"signoff sim {bench} at {corner} failed")
+
+    # Each signoff sim empties its folder first, so the file is read before the next run.
+    path = ROOT / "build/signoff" / f"furrow_amp.sim.{bench}" / "spec" / bench / folder / raw
+    vectors = read_raw(path)
+    curves = {}
+    for name in names:
+        values = numpy.array(vectors.get(name, []))
+        if len(values) < 2 or not numpy.all(numpy.isfinite(values)):
+            raise PlotError(f"{path}: no usable {name} vector")
+        curves[name] = values
+    return curves
+
+
+def save(figure, axes, name):
+    for each in axes:
+        each.grid(True, which="both", color="0.9", linewidth=0.6)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=100)
+    plt.close(figure)
+
+
+def noise_spectrum():
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in THREE_CORNERS:
+        curves = simulate("noise", corner, "noise_spectrum.raw", ["frequency", "inoise_spectrum"])
+        axes.loglog(curves["frequency"], curves["inoise_spectrum"] * 1e9, LINE_STYLES[corner],
+                    label=corner)
+    axes.set_xlim(1, 1e7)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/√Hz)")
+    axes.legend(title="gain 10")
+    save(figure, [axes], "noise_spectrum.png")
+
+
+def open_loop():
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5))
+    for corner in THREE_CORNERS:
+        curves = simulate("open_loop", corner, "open_loop.raw", ["frequency", "gain", "phase_deg"],
+                          at="vcm=1.0")
+        frequency = curves["frequency"].real
+        gain_axes.semilogx(frequency, curves["gain"].real, LINE_STYLES[corner], label=corner)
+        phase_axes.semilogx(frequency, curves["phase_deg"].real, LINE_STYLES[corner])
+    gain_axes.set_ylabel("Gain (dB)")
+    gain_axes.set_yticks(range(-40, 81, 40))
+    phase_axes.set_ylabel("Phase (deg)")
+    phase_axes.set_yticks(range(-270, 1, 90))
+    phase_axes.set_xlabel("Frequency (Hz)")
+    gain_axes.legend(title="vcm = 1.0 V", loc="lower left", fontsize="small",
+                     title_fontsize="small")
+    save(figure, [gain_axes, phase_axes], "open_loop.png")
+
+
+def closed_loop():
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in FIVE_CORNERS:
+        curves = simulate("closed_loop", corner, "closed_loop.raw", ["frequency", "v(out)"])
+        frequency = curves["frequency"].real
+        shown = (frequency >= 1e3) & (frequency <= 1e8)
+        gain_db = 20 * numpy.log10(abs(curves["v(out)"][shown]))
+        axes.semilogx(frequency[shown], gain_db, label=corner)
+    axes.set_xlim(1e3, 1e8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Closed-loop gain (dB)")
+    axes.legend(title="gain 10")
+    save(figure, [axes], "closed_loop.png")
+
+
+def startup():
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    currents = [("i(vbias)", "bias"), ("i(vstage1)", "stage 1"), ("i(vstage2)", "stage 2")]
+    curves = simulate("startup", "tt", "startup.raw", ["time"] + [name for name, _ in currents])
+    time_us = curves["time"] * 1e6
+    axes.axvspan(0, 1, color="0.93", label="supply ramp")
+    for name, label in currents:
+        axes.semilogy(time_us, abs(curves[name]) * 1e6, label=label)
+    axes.set_xlim(0, 5)
+    axes.set_ylim(0.1, 3000)
+    axes.set_xlabel("Time from the start of the supply ramp (us)")
+    axes.set_ylabel("Supply current (uA)")
+    axes.legend(title="tt", loc="lower right")
+    save(figure, [axes], "startup.png")
+
+
+def main():
+    try:
+        noise_spectrum()
+        open_loop()
+        closed_loop()
+        startup()
+    except (PlotError, RawError, OSError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

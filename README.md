@@ -19,7 +19,7 @@ furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivere
 
 ## Results
 
-The figures below come from `signoff run signoff/furrow_amp.toml`, the run that CI makes. Every bench simulates furrow_core as extracted from its layout (capacitance only), with the bias and the feedback network as schematics, so the source column reads "extracted core". No figure comes from the model yet. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and over both input common modes where the row asks for them.
+The figures below come from `signoff run signoff/furrow_amp.toml`, the run that CI makes. Every transistor bench simulates furrow_core as extracted from its layout (capacitance only), with the bias and the feedback network as schematics, so their source column reads "extracted core". The two model rows come from the model bench in the same run, which fills the Verilog-A model from block simulations of the extracted core at each corner. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and over both input common modes where the row asks for them. The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, the curves and the model.
 
 | Row | Limit | Worst | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -32,8 +32,8 @@ The figures below come from `signoff run signoff/furrow_amp.toml`, the run that 
 | supply_current | at most 1.5 mA | 1.25 mA | tt | extracted core | met |
 | function_typical | at most 1 % | 0.29 % | tt | extracted core | met |
 | function | at most 1 % | 0.39 % | ss_hot | extracted core | met |
-| model_agreement | within 15 % | none | | | open, no model yet |
-| model_bandwidth | at least 1.5 MHz | none | | | open, no model yet |
+| model_agreement | within 15 % | -1.27 % | ff_cold | model and extracted core | met |
+| model_bandwidth | at least 1.5 MHz | 1.70 MHz | ss_hot | model | met |
 | noise_1k (stretch) | at most 40 nV/rtHz | 40.8 nV/rtHz | ss_hot | extracted core | missed |
 | gain_error (stretch) | within 0.3 % | -0.080 % | ff_hot | extracted core | met |
 | gain_error_mismatch (stretch) | within 0.3 % | -0.188 % | ff_hot, 30 samples | extracted core | met |
@@ -63,6 +63,11 @@ The cells are hand-written SPICE in cells/, one block a file, and each device ca
 | startup | settle time of the bias, stage 1 and stage 2 currents after a 1 us supply ramp |
 | supply | idle supply current at the end of a transient |
 | swing | output error while the ideal output sweeps 0.4 to 2.6 V |
+| model | a command bench (model/bench.py) that fills the Verilog-A model from block simulations at the corner, then runs closed_loop and noise on the model and on the transistors |
+
+## Model
+
+model/furrow_amp.va is a Verilog-A macromodel of the bias and core together, compiled by OpenVAF into build/model/furrow_amp.osdi by `make` and loaded through the configuration's [spice] osdi. It holds gm1 into ro1 and C1 at n1, gm6 into ro2 and C2 at the output, C_c in series with R_z between them, the input capacitance and an input-referred noise source with white and 1/f parts, with smooth limits on the stage currents and the output swing. The model bench measures every parameter at the corner it runs, from admittances of the core at 10 Hz and 1 MHz with the other nodes held at AC ground, .noise at 10 Hz, 1 kHz and 100 kHz, an overdriven operating point and a DC sweep of the output swing (model/extraction.py, tested on an ideal stand-in in tests/test_model.py). Its closed-loop bandwidth at gain 10 is 1.1 to 1.3 % under the transistors' at every corner.
 
 ## Layout
 
@@ -84,9 +89,9 @@ The script keeps every size in one table at its top, and the schematic keeps the
 
 ## Use
 
-The project needs `signoff`, the sign-off command that judges the design, together with ngspice, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml ends in SIGNOFF PASS and signoff/furrow_amp.toml in SIGNOFF OPEN, because the model is still to come.
+The project needs `signoff`, the sign-off command that judges the design, together with ngspice, OpenVAF, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml ends in SIGNOFF PASS and signoff/furrow_amp.toml in SIGNOFF OPEN, because the model is still to come.
 
-Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS, runs the project's own tests in tests/, where each bench deck runs on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
+Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS and the compiled model, runs the project's own tests in tests/, where each bench deck and the model's extraction run on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
 
 A whole CI run on a clean clone took 4 min 43 s on 8 cores. The spec check of furrow_amp took 236 s of it, for about 350 simulations of the extracted core, 300 of them mismatch samples for offset_sigma and gain_error_mismatch. The project's own tests take under a second.
 
@@ -98,17 +103,22 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | --- | --- | --- | --- |
 | startup_dead | furrow_amp | the start-up injection's gate wired to vss, so it never conducts | startup, at every corner. The bias stays dead for the whole 20 us at four corners and starts from leakage after 11.1 us at ff_hot |
 | pair_unit_swapped | furrow_core | one unit of M1 drawn as M2 in every second row of the pair's centroid | lvs, which finds M1 at 600 um and M2 at 1000 um against 800 um each |
+| cc_unit_oversized | furrow_amp | the C_c units sized for 1.0 fF/um2 in place of the cmim's 1.5 fF/um2, 74 um square instead of 60 um, in the layout and the schematic alike | model_bandwidth, which falls to 1.09 MHz at ss_hot and under 1.5 MHz at three corners |
 
 ## Sweeps outside CI
 
-Three make targets run sweeps that are too long or too wide for CI, and their results are committed in results/ with the target that made them.
+These make targets run sweeps and records that are too long or too wide for CI, and their results are committed in results/ with the target that made them.
 
 | Target | What it runs | Result |
 | --- | --- | --- |
 | `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply and swing at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), on the extracted core | Every binding row holds. The stretch row noise_1k is missed at ss_bcs_hot (41.3 nV/rtHz) |
 | `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, on the extracted core | The bias starts in every case. The currents settle within 0.92 us of the start of a 0.1 us ramp, 0.07 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
+| `make supply_corners` | supply at the five corners, on the extracted core, since the supply_current row binds at tt alone | 0.95 mA at ss_cold to 1.76 mA at ff_hot, 1.25 mA at tt |
+| `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.86 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.88 on the transistors). THD 0.0008 % on the model and 0.0013 % on the transistors at tt. gm6 R_z within 4.68 to 5.14 over the corners |
 | `make noise_breakdown` | .noise with each device's contribution at ss_hot, 1 kHz and 100 kHz, on the schematic so that the devices keep their names | At 1 kHz the mirror gives two thirds of the noise power and the pair a third. At 100 kHz the pair gives 45 %, the mirror 33 % and R_g 20 % |
+
+`make datasheet_plots` draws the datasheet's curves from `signoff sim` runs, and `make layout_picture` draws the core's layout.
 
 ## Documents
 
-doc/design_review.rst keeps the findings of the design review and the test or run that covers each. doc/failures.rst keeps each design failure met so far, with its cause and fix.
+doc/datasheet.rst is the datasheet. doc/design_review.rst keeps the findings of the design review and the test or run that covers each. doc/failures.rst keeps each design failure met so far, with its cause and fix.
