@@ -238,7 +238,7 @@ Black's converter array was built in a 10 um metal-gate CMOS process on a 10 V s
 
 **The input pair for thermal and flicker noise.** In Black's noise analysis (Section 5.7, Eqs. 5.62 to 5.67) the thermal term of each device goes as 1/gm and the flicker term as 1/(WL). The 100 kHz figure is set by gm1, so the pair runs at 150 uA a side in moderate inversion (gm/Id near 10) for 1.56 mS at tt. The 1 kHz figure is set by area, so each side is 800 um by 2 um. Black suggests a PMOS load under an NMOS driver for low flicker noise (Eq. 5.67), but our input range needs the PMOS pair, so the NMOS mirror carries the heavier flicker noise. We made it 120 um by 4 um, and a longer mirror would put its pole too close to the unity-gain frequency. The mirror still gives two thirds of the noise power at 1 kHz, which is why noise_1k is just missed.
 
-**R_z from rppd.** Black generates the nulling resistance with a triode MOS whose gate bias makes its R_ds track 1/gm of the driver (Fig. 5.13, Eqs. 5.37 and 5.38). At 3.3 V such a device has little overdrive to spare, and its resistance would move with n1 and the output. We use an rppd strip of 4 um by 10 um instead. The constant-gm bias makes gm6 inversely proportional to its own rppd resistor, so gm6 times R_z is a ratio of two rppd values and device sizes, which the next section shows over the corners. Black places the zero atop the second pole with r_f = (C_L + C_f)/(gm2 C_f) (Eq. 5.33). In unity gain the pair's gates add about 3 pF to the 10 pF load, which gives about 0.3 kohm. We take twice that, which moves the zero into the left half plane near 28 MHz at tt, just above the unity-gain frequency, where its phase lead holds the margin at ff_cold. C_c is cmim, whose voltage coefficient is small, so the zero does not move with the output level as it would with Black's diffused bottom plate.
+**R_z from rppd.** Black generates the nulling resistance with a triode MOS whose gate bias makes its R_ds track 1/gm of the driver (Fig. 5.13, Eqs. 5.37 and 5.38). At 3.3 V such a device has little overdrive to spare, and its resistance would move with n1 and the output. We use an rppd strip of 4 um by 10 um instead. The constant-gm bias makes gm6 inversely proportional to its own rppd resistor, so gm6 times R_z is a ratio of two rppd values and device sizes, which the next section shows over the corners. Black places the zero atop the second pole with r_f = (C_L + C_f)/(gm2 C_f) (Eq. 5.33). In unity gain the pair's gates add about 3 pF to the 10 pF load, which gives about 0.3 kohm. We take twice that, which moves the zero into the left half plane near 28 MHz at tt, close to the unity-gain frequency, where its phase lead holds the margin at ff_cold. C_c is cmim, which the kit models with no voltage coefficient and 3.6 ppm/K, so in simulation the zero does not move with the output level as Black warns it would with a diffused bottom plate.
 
 Tracking of the zero
 --------------------

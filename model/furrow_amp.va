@@ -30,16 +30,17 @@ module furrow_amp(vdd, vss, inp, inn, out);
 
 	// compensation
 	parameter real cc = 10e-12 from (0:inf);
-	parameter real rz = 600 from [0:inf);
+	parameter real rz = 600 from (0:inf);
 
 	// swing and supply
 	parameter real v_low = 0.1;
 	parameter real v_high = 3.2;
 	parameter real i_supply = 1.2e-3 from [0:inf);
 
-	// The clamp is a soft diode to each swing limit. Its knee is 10 mV wide and it reaches 1 S
-	// well past the knee, so that it holds the output within a few mV of the limit while the
-	// second stage gives all the current it has, and draws under a pA inside the swing.
+	// The clamp is a soft diode to each swing limit, with a 10 mV knee and 1 S beyond it. These
+	// two set its shape and are no circuit figures. The output stops within a few tens of mV of
+	// each limit whatever current the second stage gives, and the clamp draws under 1 pA once the
+	// output is 0.25 V inside.
 	parameter real clamp_knee = 0.01 from (0:inf);
 	parameter real clamp_conductance = 1 from (0:inf);
 

@@ -61,6 +61,13 @@ def test_stand_in_parameter(extracted, name, expected):
     assert parameters[name] == pytest.approx(expected, rel=0.01)
 
 
+def test_every_circuit_parameter_extracted(extracted):
+    parameters, _ = extracted
+    text = (ROOT / "model" / "furrow_amp.va").read_text()
+    declared = set(re.findall(r"parameter real (\w+)", text)) - {"clamp_knee", "clamp_conductance"}
+    assert declared == set(parameters)
+
+
 def test_stand_in_has_no_flicker(extracted):
     parameters, _ = extracted
     assert parameters["noise_flicker"] == 0

@@ -89,7 +89,7 @@ The script keeps every size in one table at its top, and the schematic keeps the
 
 ## Use
 
-The project needs `signoff`, the sign-off command that judges the design, together with ngspice, OpenVAF, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml ends in SIGNOFF PASS and signoff/furrow_amp.toml in SIGNOFF OPEN, because the model is still to come.
+The project needs `signoff`, the sign-off command that judges the design, together with ngspice, OpenVAF, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml and signoff/furrow_amp.toml both end in SIGNOFF PASS. The stretch row noise_1k, which gates nothing, is missed and stays listed in signoff/pending with its best figure.
 
 Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS and the compiled model, runs the project's own tests in tests/, where each bench deck and the model's extraction run on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
 
