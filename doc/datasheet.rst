@@ -455,11 +455,11 @@ The model's bandwidth is 1.1 to 1.3 % under the transistors' at every corner, wi
 Long records
 ~~~~~~~~~~~~
 
-``make model_records`` runs the model bench at the five corners and then the long records on the filled models (model/records.py). The results are in results/model_noise.txt and results/model_distortion.txt. Each record also runs on the transistors where that takes seconds, so that the model's share is plain.
+``make model_records`` runs the model bench at the five corners and then the long records on the filled models (model/records.py). The results are in results/model_noise.txt and results/model_distortion.txt. Each record also runs on the transistors, so that the model's share is plain. The transistor distortion run takes several minutes, so it is made at tt alone.
 
 The noise spectrum runs from 0.1 Hz to 10 MHz. Integrated over 0.1 Hz to 1 MHz, the input-referred noise of the model is 7.86 uV rms at tt and 9.98 uV rms at ss_hot, against 7.88 and 10.03 uV rms on the transistors. The model reads 6 % low at 0.1 Hz, where the transistors' flicker noise is a little steeper than the fitted exponent, and up to 8 % low at 10 MHz, where the second stage's noise shows on the transistors and not in the model.
 
-A 1 kHz sine that takes the output from 0.4 V to 2.6 V gives a THD of 0.0008 % (-102 dB) on the model at tt, and 0.0006 to 0.0011 % over the five corners. On the transistors at tt it is 0.0013 % (-98 dB), with a third harmonic 3.6 times the model's. The model's only nonlinear parts are its current limits and output clamps, which stay far from their limits at this level, and the feedback network, which is the kit's rppd in both runs. It leaves out the change of gm and output resistance with the output level, which the transistors add, so its distortion is a lower bound and the transistor figure at tt is the one to quote. The transistor run takes about 6 minutes, so it is made at tt alone.
+A 1 kHz sine that takes the output from 0.4 V to 2.6 V gives a THD of 0.0008 % (-102 dB) on the model at tt, and 0.0006 to 0.0011 % over the five corners. On the transistors at tt it is 0.0013 % (-98 dB), with a third harmonic 3.6 times the model's. The model's only nonlinear parts are its current limits and output clamps, which stay far from their limits at this level, and the feedback network, which is the kit's rppd in both runs. It leaves out the change of gm and output resistance with the output level, which the transistors add, so its distortion is a lower bound and the transistor figure at tt is the one to quote.
 
 Layout
 ------

@@ -284,7 +284,7 @@ def measure(folder, header, netlist):
     return {
         "bw_mhz": model["bw_mhz"],
         "bw_tr_mhz": transistors["bw_mhz"],
-        "bw_error_pct": (model["bw_mhz"] / transistors["bw_mhz"] - 1) * 100,
+        "bw_error_pct": extraction.bandwidth_error_pct(model["bw_mhz"], transistors["bw_mhz"]),
         "vn_1k": model["vn_1k"],
         "vn_1k_tr": transistors["vn_1k"],
         "vn_100k": model["vn_100k"],

@@ -168,6 +168,11 @@ def swing_parameters(figures):
     return {"v_low": low, "v_high": high}
 
 
+def bandwidth_error_pct(model, transistors):
+    """The model's bandwidth over the transistors', minus one, in percent."""
+    return (positive("model bandwidth", model) / positive("transistor bandwidth", transistors) - 1) * 100
+
+
 def model_card(name, parameters):
     lines = [f".model {name} furrow_amp"]
     lines += [f"+ {key}={value:.6e}" for key, value in sorted(parameters.items())]

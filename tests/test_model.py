@@ -155,6 +155,17 @@ def test_read_figures_refuses(text):
         extraction.read_figures(text, ["gm", "noise"])
 
 
+@pytest.mark.parametrize("model, transistors, expected", [(2.2, 2.0, 10.0), (2.0, 2.5, -20.0)])
+def test_bandwidth_error(model, transistors, expected):
+    assert extraction.bandwidth_error_pct(model, transistors) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, transistors", [(2.0, 0.0), (-1.0, 2.0)])
+def test_bandwidth_error_refuses(model, transistors):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.bandwidth_error_pct(model, transistors)
+
+
 def test_swing_refuses_empty_range():
     with pytest.raises(extraction.ExtractionError):
         extraction.swing_parameters({"v_low": 3.0, "v_high": 0.3})
