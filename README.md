@@ -93,7 +93,7 @@ The project needs `signoff`, the sign-off command that judges the design, togeth
 
 Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS and the compiled model, runs the project's own tests in tests/, where each bench deck and the model's extraction run on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
 
-A whole CI run on a clean clone took 4 min 43 s on 8 cores. The spec check of furrow_amp took 236 s of it, for about 350 simulations of the extracted core, 300 of them mismatch samples for offset_sigma and gain_error_mismatch. The project's own tests take under a second.
+A whole CI run on a clean clone of commit 9fe5e56 took 6 min 5 s on 8 cores. The spec check of furrow_amp took 256 s of it, for about 350 simulations of the extracted core, 300 of them mismatch samples for offset_sigma and gain_error_mismatch, and the model bench at the five corners. Its faults took 86 s, most of it the C_c fault, which rebuilds and extracts the core before it runs the model bench. The project's own tests take about a second.
 
 ## Planted faults
 
