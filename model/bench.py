@@ -229,7 +229,7 @@ def extract(folder, header, netlist, top):
     runs = []
     for drive, source in zip(extraction.DRIVES, ("VIN", "VN1", "VOUT")):
         prints = []
-        for port in ("n1", "out", "in"):
+        for port in extraction.PORTS:
             for band, index in (("low", "0"), ("high", "last")):
                 for part in ("re", "im"):
                     name = f"y_{port}_{drive}_{band}_{part}"

@@ -8,6 +8,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # Drives of the admittance runs: the differential input, n1 and out, each with the others held
 # at AC ground.
 DRIVES = ("in", "n1", "out")
+PORTS = ("n1", "out", "in")
 
 
 class ExtractionError(Exception):
@@ -40,7 +41,7 @@ def read_figures(text, names):
 def admittance_names():
     names = ["frequency_low", "frequency_high"]
     for drive in DRIVES:
-        for port in ("n1", "out", "in"):
+        for port in PORTS:
             for band in ("low", "high"):
                 names += [f"y_{port}_{drive}_{band}_re", f"y_{port}_{drive}_{band}_im"]
     return names
@@ -54,6 +55,12 @@ def positive(name, value):
     if not value > 0:
         raise ExtractionError(f"{name} = {value:.4g} is not positive")
     return value
+
+
+def series_rc(admittance, w):
+    """R and C of a series R-C branch with this admittance at the angular frequency w."""
+    impedance = 1 / admittance
+    return impedance.real, -1 / (w * impedance.imag)
 
 
 def stage_parameters(figures):
@@ -84,9 +91,7 @@ def stage_parameters(figures):
     # capacitances and R_z at the high frequency
     c1 = (y("n1", "n1", "high") - compensation("high")).imag / w_high
     c2 = (y("out", "out", "high") - compensation("high")).imag / w_high
-    impedance = 1 / compensation("high")
-    rz = impedance.real
-    cc = -1 / (w_high * impedance.imag)
+    rz, cc = series_rc(compensation("high"), w_high)
     cin = y("in", "in", "high").imag / w_high
 
     return {
@@ -105,9 +110,8 @@ def stage_parameters(figures):
 def compensation_branch(figures):
     """C_c and R_z from the branch's admittance at the high frequency, with vbp held."""
     w_high = 2 * math.pi * positive("frequency_high", figures["frequency_high"])
-    impedance = 1 / -complex(figures["y_branch_re"], figures["y_branch_im"])
-    return {"rz": positive("branch rz", impedance.real),
-            "cc": positive("branch cc", -1 / (w_high * impedance.imag))}
+    rz, cc = series_rc(-complex(figures["y_branch_re"], figures["y_branch_im"]), w_high)
+    return {"rz": positive("branch rz", rz), "cc": positive("branch cc", cc)}
 
 
 def operating_parameters(figures):
