@@ -7,9 +7,18 @@ VIN in 0 dc 1.0 ac 1
 VREF ref 0 1.0
 RS in inp 1k
 
+* continuous mode, with the clock stopped
+VCLK clock_source 0 0
+VCHOP chop_source 0 0
+RCLK clock_source clk 1k
+RCHOP chop_source chop 1k
+
 * amplifier with its load
-XA vdd 0 inp ref out furrow_amp
+XA vdd 0 inp ref out clk chop furrow_amp
 CL out 0 10p
+
+* search for the operating point from the output's own level
+.nodeset v(out)=1.0
 
 .option method=gear reltol=1e-4
 .control

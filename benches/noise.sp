@@ -9,9 +9,19 @@ VREF ref 0 1.0
 * The source resistor is kept noiseless, as the specification counts it.
 RS in inp 1k noisy=0
 
+* continuous mode, with the clock stopped
+* The mode pins' source resistors belong to the chip around the IP, so they are kept noiseless.
+VCLK clock_source 0 0
+VCHOP chop_source 0 0
+RCLK clock_source clk 1k noisy=0
+RCHOP chop_source chop 1k noisy=0
+
 * amplifier with its load
-XA vdd 0 inp ref out furrow_amp
+XA vdd 0 inp ref out clk chop furrow_amp
 CL out 0 10p
+
+* search for the operating point from the output's own level
+.nodeset v(out)=1.0
 
 .option method=gear reltol=1e-4
 .control

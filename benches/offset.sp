@@ -1,5 +1,6 @@
 * furrow_amp input offset, unity gain at 1.0 V
 .include ../cells/furrow_bias.spice
+.include ../cells/furrow_clockgen.spice
 .include ../cells/furrow_core.spice
 
 * supply and input
@@ -7,10 +8,20 @@ VDD vdd 0 {vdd}
 VIN in 0 1.0
 RS in inp 1k
 
+* continuous mode, with the clock stopped
+VCLK clock_source 0 0
+VCHOP chop_source 0 0
+RCLK clock_source clk 1k
+RCHOP chop_source chop 1k
+XG vdd 0 clk chop p1 p2 furrow_clockgen
+
 * amplifier in unity gain with its load
 XB vdd 0 vbp furrow_bias
-XC vdd vdd 0 vbp inp out out furrow_core
+XC vdd vdd 0 vbp inp out out p1 p2 furrow_core
 CL out 0 10p
+
+* search for the operating point from the output's own level
+.nodeset v(out)=1.0
 
 .option method=gear reltol=1e-4
 .control

@@ -1,5 +1,6 @@
 * furrow_amp open-loop gain
 .include ../cells/furrow_bias.spice
+.include ../cells/furrow_clockgen.spice
 .include ../cells/furrow_core.spice
 .param vcm=1.0
 
@@ -9,10 +10,20 @@ VCM cm 0 {vcm}
 VIN in cm dc 0 ac 1
 RS in inp 1k
 
+* continuous mode, with the clock stopped
+VCLK clock_source 0 0
+VCHOP chop_source 0 0
+RCLK clock_source clk 1k
+RCHOP chop_source chop 1k
+XG vdd 0 clk chop p1 p2 furrow_clockgen
+
 * amplifier with its load
 XB vdd 0 vbp furrow_bias
-XC vdd vdd 0 vbp inp inn out furrow_core
+XC vdd vdd 0 vbp inp inn out p1 p2 furrow_core
 CL out 0 10p
+
+* search for the operating point from the output's own level
+.nodeset v(out)={vcm}
 
 * The inductor closes the loop at DC only, and the capacitor holds inn at AC ground so that the
 * low-frequency reading is the open-loop gain and not the closed-loop one.

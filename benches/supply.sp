@@ -1,5 +1,7 @@
 * furrow_amp idle supply current
 .include ../cells/furrow_amp.spice
+.param chop=0 fclk=500k
+.csparam window={2 / fclk}
 
 * supply and input
 VDD vdd 0 {vdd}
@@ -7,16 +9,30 @@ VIN in 0 1.0
 VREF ref 0 1.0
 RS in inp 1k
 
+* mode pins
+* chop = 1 runs the chopper mode on a 500 kHz clock with 2 ns edges. chop = 0 is continuous mode
+* with the clock stopped.
+VCLK clock_source 0 pulse(0 {chop * vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
+VCHOP chop_source 0 {chop * vdd}
+RCLK clock_source clk 1k
+RCHOP chop_source chop 1k
+
 * amplifier with its load
-XA vdd 0 inp ref out furrow_amp
+XA vdd 0 inp ref out clk chop furrow_amp
 CL out 0 10p
+
+* search for the operating point from the output's own level
+.nodeset v(out)=1.0
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 10n 20u
+
+* average over the last two clock periods, which is the idle current in continuous mode
 let idd = abs(i(VDD))
-meas tran idd_a find idd at=20u
+let from = 20u - window
+meas tran idd_a avg idd from=$&from to=20u
 let idd_ma = idd_a * 1e3
 echo "idd_ma = $&idd_ma"
 .endc

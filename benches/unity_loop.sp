@@ -1,17 +1,30 @@
 * furrow_amp unity-gain loop, Tian probe at inn
 .include ../cells/furrow_bias.spice
+.include ../cells/furrow_clockgen.spice
 .include ../cells/furrow_core.spice
-.param vcm=1.0
+.param vcm=1.0 phase=1
 
 * supply and input
 VDD vdd 0 {vdd}
 VCM cm 0 {vcm}
 RS cm inp 1k
 
+* static phase
+* chop and clk low hold phase 1, which is also continuous mode, and both high hold phase 2.
+VCLK clock_source 0 {(phase - 1) * vdd}
+VCHOP chop_source 0 {(phase - 1) * vdd}
+RCLK clock_source clk 1k
+RCHOP chop_source chop 1k
+XG vdd 0 clk chop p1 p2 furrow_clockgen
+
 * amplifier with its load
 XB vdd 0 vbp furrow_bias
-XC vdd vdd 0 vbp inp inn out furrow_core
+XC vdd vdd 0 vbp inp inn out p1 p2 furrow_core
 CL out 0 10p
+
+* search for the operating point from the loop's own level
+* The search from zero can stall at ff_cold with the chopper's switches in the loop.
+.nodeset v(out)={vcm} v(inn)={vcm}
 
 * loop break
 VPROBE out inn dc 0 ac 0

@@ -4,7 +4,7 @@
 * current source, 36 bias units for 900 uA
 * Moderate inversion keeps vdsat near 0.15 V at tt, so it stays saturated at a 2.6 V output at ff_hot.
 * 900 uA rather than 600 uA raises gm6 and p2, which buys the phase margin at ff_cold.
-XM7 out vbp vdd vdd sg13_hv_pmos w=2592u l=1u ng=288
+XM7 out vbp vdd vdd sg13_hv_pmos w=2880u l=1u ng=320
 
 * common source
 * L of 1.25 um keeps C1 under 2 pF, so p3 = 1/(R_z C1) stays 5 GBW out, with ro6 well above 1 um's.

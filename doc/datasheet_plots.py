@@ -10,6 +10,7 @@ import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import chop_noise  # noqa: E402
 from noise_breakdown import RawError, read_raw  # noqa: E402
 
 CONFIG = "signoff/furrow_amp.toml"
@@ -66,6 +67,31 @@ def noise_spectrum():
     save(figure, [axes], "noise_spectrum.png")
 
 
+def chopper_noise():
+    """Both modes at gain 10, chopper mode an estimate from .noise in each static phase."""
+    command = ["signoff", "sim", CONFIG, "chop_noise", "--corner", ",".join(THREE_CORNERS)]
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        raise PlotError("signoff sim chop_noise failed")
+    runs = ROOT / "build/signoff/furrow_amp.sim.chop_noise/spec/chop_noise"
+    frequencies = numpy.array(chop_noise.RECORD_FREQUENCIES)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in THREE_CORNERS:
+        result = chop_noise.both_phases(*[
+            chop_noise.estimate(runs / corner / f"chop_noise_phase{phase}.raw",
+                                chop_noise.run_netlists(runs / corner, phase),
+                                ROOT / "cells/furrow_core.spice", chop_noise.RECORD_FREQUENCIES)
+            for phase in chop_noise.PHASES])
+        color = axes.loglog(frequencies, numpy.array(result["continuous"]) * 1e9,
+                            LINE_STYLES[corner], label=f"{corner}, continuous")[0].get_color()
+        axes.loglog(frequencies, numpy.array(result["chopper"]) * 1e9, LINE_STYLES[corner],
+                    color=color, alpha=0.5, linewidth=2.5, label=f"{corner}, chopper (estimate)")
+    axes.set_xlim(0.1, 1e7)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/√Hz)")
+    axes.legend(title="gain 10, 500 kHz clock", fontsize="small", title_fontsize="small")
+    save(figure, [axes], "chopper_noise.png")
+
+
 def open_loop():
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5))
     for corner in THREE_CORNERS:
@@ -118,10 +144,11 @@ def startup():
 def main():
     try:
         noise_spectrum()
+        chopper_noise()
         open_loop()
         closed_loop()
         startup()
-    except (PlotError, RawError, OSError) as error:
+    except (PlotError, RawError, chop_noise.EstimateError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,8 +10,10 @@ import sg13g2_pycell_lib  # noqa: E402, F401 (registers the library SG13_dev)
 # Schematic sizes: total w and l in um and total fingers, drawn as equal units of an even finger count
 M5 = dict(w=864, l=1, ng=96, units=12)
 M1_M2 = dict(w=800, l=2, ng=80, units=8)  # each side of the pair
-M3_M4 = dict(w=120, l=4, ng=10, units=5)  # each side of the mirror
-M7 = dict(w=2592, l=1, ng=288, units=36)
+M3_M4 = dict(w=120, l=4.5, ng=8, units=4)  # each side of the mirror
+CH1 = dict(w=54, l=0.45, ng=6, units=1)  # each switch of the input chopper
+CH2 = dict(w=18, l=0.45, ng=4, units=1)  # each switch of the output chopper
+M7 = dict(w=2880, l=1, ng=320, units=40)
 M6 = dict(w=480, l=1.25, ng=48, units=6)
 CC = dict(w=60, l=60)  # each of two
 RZ = dict(w=4, l=10)
@@ -122,7 +124,8 @@ def row(kind, size, x, bottom, units, tie, reach):
     """Equal MOS units side by side, each (gate, drain, source); a dummy has all three equal.
 
     Straps run on Metal2 across the row and on to the spines, at reach[0] for the nets in reach[2]
-    and at reach[1] for the others: source and drain over the active, gates below, the tie above.
+    and at reach[1] for the others, or at reach[3][net] where it names one: source and drain over
+    the active, gates below, the tie above.
     """
     device = unit(kind, size)
     active = extent(device, ACTIV)
@@ -158,7 +161,7 @@ def row(kind, size, x, bottom, units, tie, reach):
     # straps
     def strap(net, y1, y2):
         left = net in reach[2]
-        wire(net, 2, reach[0] if left else x, y1, end if left else reach[1], y2)
+        wire(net, 2, reach[0] if left else x, y1, end if left else reach[3].get(net, reach[1]), y2)
 
     for net in channel_nets:
         strap(net, y + band[net] - BAND / 2, y + band[net] + BAND / 2)
@@ -199,22 +202,30 @@ def label(net, box):
 
 
 # Floorplan, left to right: input spines, stage 1, n1 and bias spines with R_z below, stage 2,
-# output spine, C_c.
+# output spine, C_c. Stage 1 holds, bottom up, the input chopper, the output chopper, the mirror,
+# the pair and the tail. The choppers' phase lines leave by their own spines to the right of the
+# choppers, so that they cross no input, g or n1 wire.
 assert M1_M2["units"] % 8 == 0, "the pair's common centroid takes units in multiples of 8"
 pair_units = ["D" + ("ABBA" if i % 2 == 0 else "BAAB") * (M1_M2["units"] // 8) + "D" for i in range(PAIR_ROWS)]
+assert M3_M4["units"] % 4 == 0, "the mirror's common centroid takes units in multiples of 4"
+mirror_units = "D" + "ABBA" * (M3_M4["units"] // 2) + "D"
 assert M7["units"] % M7_ROWS == 0, f"M7's units do not fill {M7_ROWS} equal rows"
 m7_per_row = M7["units"] // M7_ROWS
-stage1_x = 12.0
+input_spines = {net: 1.0 + 2 * i for i, net in enumerate(
+    ["vdd1", "tail", "inp", "inn", "gate_left", "gate_right", "g", "left", "right"])}
+stage1_x = max(input_spines.values()) + 3.0
 stage1_end = stage1_x + max(row_width("pmosHV", M5, M5["units"]),
                             row_width("pmosHV", M1_M2, len(pair_units[0])),
-                            row_width("nmosHV", M3_M4, 2 * M3_M4["units"]))
+                            row_width("nmosHV", M3_M4, len(mirror_units)))
 stage2_x = stage1_end + 17.5
 stage2_end = stage2_x + max(row_width("pmosHV", M7, m7_per_row), row_width("nmosHV", M6, M6["units"]))
-input_spines = {net: 1.0 + 2 * i for i, net in enumerate(["vdd1", "tail", "inn", "inp", "mirror"])}
 stage1_spines = {net: stage1_end + 1.5 + 2 * i for i, net in enumerate(["n1", "vbp", "vss"])}
 stage2_spines = {net: stage2_x - 8.0 + 2 * i for i, net in enumerate(["n1", "vbp", "vss", "vdd2"])}
-stage1_reach = (0.5, stage1_end + 7.5, set(input_spines))
-stage2_reach = (stage2_x - 9.0, stage2_end + 4.8, set(stage2_spines))
+phase_x = stage1_x + max(row_width("nmosHV", CH1, 4), row_width("nmosHV", CH2, 4)) + 6.0
+phase_spines = {"p1": phase_x, "p2": phase_x + 2.0}
+phase_ends = {net: x + SPINE + 0.5 for net, x in phase_spines.items()}
+stage1_reach = (0.5, stage1_end + 7.5, set(input_spines), phase_ends)
+stage2_reach = (stage2_x - 9.0, stage2_end + 4.8, set(stage2_spines), {})
 out_spine = stage2_end + 1.8
 
 # R_z, turned to lie under the n1 spines, its first head on stage 1's n1 spine
@@ -225,10 +236,18 @@ heads = boxes(resistor, METAL[1], place(resistor, rz_x, 0.0, rotation=1))
 rz_top = max(head.top for head in heads)
 rows_bottom = rz_top + 3.0
 
-# stage 1, bottom up: mirror, pair, tail
-mirror_nets = {"A": ("mirror", "mirror", "vss"), "B": ("mirror", "n1", "vss")}
-mirror = stack("nmosHV", M3_M4, stage1_x, rows_bottom, ["AB" * M3_M4["units"]], mirror_nets, "vss", stage1_reach)
-pair_nets = {"A": ("inn", "mirror", "tail"), "B": ("inp", "n1", "tail"), "D": ("tail",) * 3}
+# stage 1, bottom up: choppers, mirror, pair, tail
+input_chopper_nets = {"A": ("p1", "gate_right", "inp"), "B": ("p1", "gate_left", "inn"),
+                      "C": ("p2", "gate_left", "inp"), "D": ("p2", "gate_right", "inn")}
+input_chopper = stack("nmosHV", CH1, stage1_x, rows_bottom, ["ABCD"], input_chopper_nets, "vss", stage1_reach)
+output_chopper_nets = {"A": ("p1", "g", "left"), "B": ("p1", "n1", "right"),
+                       "C": ("p2", "n1", "left"), "D": ("p2", "g", "right")}
+output_chopper = stack("nmosHV", CH2, stage1_x, input_chopper.top + 0.6, ["ABCD"], output_chopper_nets, "vss",
+                       stage1_reach)
+mirror_nets = {"A": ("g", "left", "vss"), "B": ("g", "right", "vss"), "D": ("vss",) * 3}
+mirror = stack("nmosHV", M3_M4, stage1_x, output_chopper.top + 0.6, [mirror_units], mirror_nets, "vss",
+               stage1_reach)
+pair_nets = {"A": ("gate_left", "left", "tail"), "B": ("gate_right", "right", "tail"), "D": ("tail",) * 3}
 pair = stack("pmosHV", M1_M2, stage1_x, mirror.top + WELL_GAP, pair_units, pair_nets, "tail", stage1_reach)
 tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {"T": ("vbp", "tail", "vdd1")},
              "vdd1", stage1_reach)
@@ -237,7 +256,8 @@ tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {
 m6 = stack("nmosHV", M6, stage2_x, rows_bottom, ["S" * M6["units"]], {"S": ("n1", "out", "vss")}, "vss", stage2_reach)
 m7 = stack("pmosHV", M7, stage2_x, m6.top + WELL_GAP, ["P" * m7_per_row] * M7_ROWS, {"P": ("vbp", "out", "vdd2")},
            "vdd2", stage2_reach)
-for area, nwell in [(mirror, False), (pair, True), (tail, True), (m6, False), (m7, True)]:
+for area, nwell in [(input_chopper + output_chopper + mirror, False), (pair, True), (tail, True), (m6, False),
+                    (m7, True)]:
     well(area, nwell)
 
 # R_z heads: n1 up to the spine, zero up to Metal5
@@ -264,7 +284,7 @@ n1_bridge = (rz_top + 0.6, rz_top + 1.6)
 vss_bridge = (rows_bottom + 2.0, rows_bottom + 3.0)
 vbp_bridge = (m7.top - 2.0, m7.top - 1.0)
 out_tab = (m6.top + 2.0, m6.top + 12.0)
-for net, x in input_spines.items():
+for net, x in {**input_spines, **phase_spines}.items():
     spine(net, x)
 spine("n1", stage1_spines["n1"], *n1_bridge)
 spine("vbp", stage1_spines["vbp"], *vbp_bridge)
@@ -284,7 +304,7 @@ wire("out", 6, out_spine, out_tab[0], top_plates[0].left + 2.0, out_tab[1])
 
 # ports
 for net, box in wires[3]:
-    if net in ("vdd1", "vdd2", "vss", "vbp", "inp", "inn", "out"):
+    if net in ("vdd1", "vdd2", "vss", "vbp", "inp", "inn", "out", "p1", "p2"):
         label(net, box)
 
 os.makedirs("build/gds", exist_ok=True)

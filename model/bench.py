@@ -13,16 +13,25 @@ import extraction  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_NAME = "furrow_amp_model"
 
+# Continuous mode, with the clock stopped, as in the benches
+MODE_PINS = """\
+VCLK clock_source 0 0
+VCHOP chop_source 0 0
+RCLK clock_source clk 1k
+RCHOP chop_source chop 1k
+"""
+
 # The core and bias with the loop closed at DC only, as in benches/open_loop.sp: the inductor sets
 # the operating point, and the capacitor holds inn at AC ground.
-SERVO = """\
+SERVO = MODE_PINS + """\
 VDDB vddb 0 {vdd}
 VDD1 vdd1 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VCM cm 0 1.0
 VIN inp cm dc 0 ac 0
 XB vddb 0 vbp furrow_bias
-XC vdd1 vdd2 0 vbp inp inn out furrow_core
+XG vddb 0 clk chop p1 p2 furrow_clockgen
+XC vdd1 vdd2 0 vbp inp inn out p1 p2 furrow_core
 LF out inn 1G
 CF inn cm 1
 """
@@ -115,8 +124,10 @@ VDD1 vdd1 0 {{vdd}}
 VDD2 vdd2 0 {{vdd}}
 VCM inn 0 1.0
 VIN inp inn 0
+{mode_pins}
 XB vddb 0 vbp furrow_bias
-XC vdd1 vdd2 0 vbp inp inn out furrow_core
+XG vddb 0 clk chop p1 p2 furrow_clockgen
+XC vdd1 vdd2 0 vbp inp inn out p1 p2 furrow_core
 VOUT out 0 {{vdd/2}}
 
 .control
@@ -141,7 +152,8 @@ SWING_DECK = """\
 VDD vdd 0 {{vdd}}
 VIN inp 0 1.0
 VREF ref 0 1.0
-XA vdd 0 inp ref out furrow_amp
+{mode_pins}
+XA vdd 0 inp ref out clk chop furrow_amp
 
 * The ideal output runs from 0.5 V below vss to 0.5 V above vdd.
 .csparam sweep_stop={{1.05 + vdd / 10}}
@@ -161,7 +173,7 @@ echo "v_high = $&swing_high"
 
 MODEL_TOP = """\
 * furrow_amp on the Verilog-A model, with the feedback network and its wire load as in furrow_amp
-.subckt furrow_amp vdd vss inp ref out
+.subckt furrow_amp vdd vss inp ref out clk chop
 NA vdd vss inp fb out {model}
 X3 out fb ref vss furrow_feedback
 XW1 fb vss cparasitic c=50f
@@ -223,7 +235,7 @@ def closed_loop(folder, header, netlist, top):
 
 def extract(folder, header, netlist, top):
     """The model's parameters, and the figures they came from, from the blocks in the netlist."""
-    blocks = {"header": header, "netlist": netlist, "servo": SERVO, "top": top}
+    blocks = {"header": header, "netlist": netlist, "servo": SERVO, "top": top, "mode_pins": MODE_PINS}
 
     # admittances at 10 Hz and 1 MHz
     runs = []
@@ -297,16 +309,19 @@ def measure(folder, header, netlist):
     }
 
 
-def main():
-    figures = measure(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"])
+def command_bench(measure, label, errors):
+    """Run measure on signoff's folder, header and netlist, print its figures, and return the status."""
+    try:
+        figures = measure(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                          os.environ["SIGNOFF_NETLIST"])
+    except errors as problem:
+        print(f"{label}: {problem}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, extraction.ExtractionError, KeyError, OSError) as problem:
-        print(f"model bench: {problem}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command_bench(measure, "model bench",
+                           (BenchError, extraction.ExtractionError, KeyError, OSError)))

@@ -26,7 +26,8 @@ AMPLIFIER = """\
 .include {top}
 VDD vdd 0 {{vdd}}
 VREF ref 0 1.0
-XA vdd 0 inp ref out furrow_amp
+{mode_pins}
+XA vdd 0 inp ref out clk chop furrow_amp
 CL out 0 10p
 """
 
@@ -131,7 +132,8 @@ def decks(corner, kind):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(run / ".spiceinit", folder / ".spiceinit")
     top = run / ("furrow_amp_model_top.spice" if kind == "model" else "furrow_amp_transistors.spice")
-    return folder, AMPLIFIER.format(header=run / "header.spice", netlist=run / "cells.spice", top=top)
+    return folder, AMPLIFIER.format(header=run / "header.spice", netlist=run / "cells.spice", top=top,
+                                    mode_pins=bench.MODE_PINS)
 
 
 def noise_record(corner, kind):

@@ -21,13 +21,19 @@ ROOM = 300.15
 
 
 def run_bench(bench, stand_ins, parameters, folder):
-    """Run benches/BENCH.sp with each cell include swapped for a stand-in, and return its figures."""
+    """Run benches/BENCH.sp with each cell include swapped for a stand-in, and return its figures.
+
+    The clock generator's stand-in is ideal logic unless the test gives another. The parameters go
+    last, as signoff puts them, so that they override the deck's defaults.
+    """
+    stand_ins = {"furrow_clockgen": "clockgen_logic.spice", **stand_ins}
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     deck = [lines[0]]
-    deck += [f".param {name}={value}" for name, value in {"vdd": 3.3, **parameters}.items()]
     for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            break
         match = INCLUDE.match(line)
         if match:
             cell = match.group(1)
@@ -35,6 +41,8 @@ def run_bench(bench, stand_ins, parameters, folder):
                 pytest.fail(f"{bench} includes {cell}, which the test gives no stand-in")
             line = f".include {CASES / stand_ins[cell]}"
         deck.append(line)
+    deck += [f".param {name}={value}" for name, value in {"vdd": 3.3, **parameters}.items()]
+    deck.append(".end")
     path = folder / f"{bench}.sp"
     path.write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
@@ -73,7 +81,7 @@ def test_open_loop_gain(tmp_path, a0):
     figures = run_bench("open_loop", {"furrow_bias": "bias_resistor.spice",
                                       "furrow_core": "core_two_pole.spice"},
                         {"vcm": 1.0, "core_a0": a0, "core_f1": 100, "core_f2": 1e9,
-                         "core_vos": 0}, tmp_path)
+                         "core_f2_phase2": 1e9, "core_vos": 0}, tmp_path)
     assert figures["gain_db"] == pytest.approx(db(a0), abs=0.05)
     assert figures["f3db_hz"] == pytest.approx(100, rel=0.05)
 
@@ -88,9 +96,21 @@ def test_unity_loop_tian(tmp_path, f2):
     figures = run_bench("unity_loop", {"furrow_bias": "bias_resistor.spice",
                                        "furrow_core": "core_two_pole.spice"},
                         {"vcm": 1.0, "core_a0": 1e4, "core_f1": 2e3, "core_f2": f2,
-                         "core_vos": 0}, tmp_path)
+                         "core_f2_phase2": 1e9, "core_vos": 0}, tmp_path)
     assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
     assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.03)
+
+
+@pytest.mark.parametrize("f2, f2_phase2", [(30e6, 10e6), (10e6, 30e6)])
+def test_unity_loop_second_phase(tmp_path, f2, f2_phase2):
+    gain = two_pole(1e4, 2e3, f2_phase2)
+    ugf = crossing(lambda f: abs(gain(f)), 1.0, 1e3, 1e9)
+    margin = 180 + math.degrees(cmath.phase(gain(ugf)))
+    figures = run_bench("unity_loop", {"furrow_bias": "bias_resistor.spice",
+                                       "furrow_core": "core_two_pole.spice"},
+                        {"vcm": 1.0, "phase": 2, "core_a0": 1e4, "core_f1": 2e3, "core_f2": f2,
+                         "core_f2_phase2": f2_phase2, "core_vos": 0}, tmp_path)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
 
 
 # closed_loop
@@ -124,7 +144,8 @@ def test_offset_sign(tmp_path, vos):
     a0 = 1e6
     figures = run_bench("offset", {"furrow_bias": "bias_resistor.spice",
                                    "furrow_core": "core_two_pole.spice"},
-                        {"core_a0": a0, "core_f1": 100, "core_f2": 1e9, "core_vos": vos},
+                        {"core_a0": a0, "core_f1": 100, "core_f2": 1e9, "core_f2_phase2": 1e9,
+                         "core_vos": vos},
                         tmp_path)
     expected = (a0 * vos - 1.0) / (1 + a0) * 1e3
     assert figures["vos_mv"] == pytest.approx(expected, abs=1e-3)
@@ -213,7 +234,8 @@ def test_noise_breakdown_refuses(tmp_path, damage):
 def test_read_raw_open_loop_curves(tmp_path):
     run_bench("open_loop", {"furrow_bias": "bias_resistor.spice",
                             "furrow_core": "core_two_pole.spice"},
-              {"vcm": 1.0, "core_a0": 1e4, "core_f1": 100, "core_f2": 1e6, "core_vos": 0},
+              {"vcm": 1.0, "core_a0": 1e4, "core_f1": 100, "core_f2": 1e6, "core_f2_phase2": 1e6,
+               "core_vos": 0},
               tmp_path)
     curves = noise_breakdown.read_raw(tmp_path / "open_loop.raw")
     gain = two_pole(1e4, 100, 1e6)
@@ -231,6 +253,44 @@ def test_supply_current(tmp_path):
     figures = run_bench("supply", {"furrow_amp": "amp_ideal.spice"}, {"amp_rsupply": 2.2e3},
                         tmp_path)
     assert figures["idd_ma"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_supply_current_chopper_mode(tmp_path):
+    figures = run_bench("supply", {"furrow_amp": "amp_chopped.spice"},
+                        {"chop": 1, "amp_rsupply": 3.3e3, "amp_iclock": 0.4e-3, "amp_ripple": 0,
+                         "amp_error_first": 0, "amp_error_second": 0}, tmp_path)
+    assert figures["idd_ma"] == pytest.approx(1.0 + 0.2, rel=3e-3)
+
+
+# chopper-mode swing, offset and ripple
+
+CHOPPED = {"amp_rsupply": 1e4, "amp_iclock": 0}
+
+
+@pytest.mark.parametrize("half", [1, 2])
+@pytest.mark.parametrize("first, second", [(11e-3, -4e-3), (4e-3, -11e-3)])
+def test_chop_swing_period_average(tmp_path, half, first, second):
+    figures = run_bench("chop_swing", {"furrow_amp": "amp_chopped.spice"},
+                        {**CHOPPED, "half": half, "amp_ripple": 30e-3, "amp_error_first": first,
+                         "amp_error_second": second}, tmp_path)
+    assert figures["error_pct"] == pytest.approx(11e-3 / 2.2 * 100, abs=0.005)
+
+
+@pytest.mark.parametrize("vos, ripple", [(25e-6, 2e-3), (-60e-6, 5e-3)])
+def test_chop_offset_and_ripple(tmp_path, vos, ripple):
+    figures = run_bench("chop_offset", {"furrow_amp": "amp_chopped.spice"},
+                        {**CHOPPED, "amp_ripple": ripple, "amp_error_first": 10 * vos,
+                         "amp_error_second": 10 * vos}, tmp_path)
+    assert figures["vos_uv"] == pytest.approx(vos * 1e6, abs=0.5)
+    assert figures["ripple_mv"] == pytest.approx(2 * ripple * 1e3, rel=1e-3)
+
+
+def test_continuous_clock_change(tmp_path):
+    figures = run_bench("continuous_clock", {"furrow_amp": "amp_chopped.spice"},
+                        {**CHOPPED, "amp_ripple": 3e-6, "amp_error_first": 1e-3,
+                         "amp_error_second": 1e-3}, tmp_path)
+    assert figures["change_uv"] == pytest.approx(6, rel=1e-3)
+    assert figures["change_average_uv"] == pytest.approx(3, rel=1e-2)
 
 
 # swing
@@ -265,6 +325,18 @@ def test_startup_latest_current(tmp_path, bias, stage1, stage2):
     assert figures["settle_us"] == pytest.approx(0.99 * max(bias, stage1, stage2) * 1e6, abs=0.03)
 
 
+@pytest.mark.parametrize("stage1, stage2", [(4e-6, 2e-6), (2e-6, 4.5e-6)])
+def test_startup_chopper_mode(tmp_path, stage1, stage2):
+    # A ramp of length tau, averaged over the clock period T centred on t, comes within 1 % of its
+    # end at t = tau + T / 2 - sqrt(0.02 T tau).
+    figures = run_bench("startup", STARTUP_STAND_INS,
+                        {"chop": 1, "bias_settle": 1.5e-6, "bias_end": 1, "stage1_settle": stage1,
+                         "stage2_settle": stage2}, tmp_path)
+    period, tau = 2e-6, max(stage1, stage2)
+    expected = tau + period / 2 - math.sqrt(0.02 * period * tau)
+    assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.03)
+
+
 def test_startup_dead_bias(tmp_path):
     figures = run_bench("startup", STARTUP_STAND_INS,
                         {"bias_settle": 1e-6, "bias_end": 0.5, "stage1_settle": 1e-6,
@@ -283,6 +355,9 @@ FIGURES = {
     "startup": ["settle_us"],
     "supply": ["idd_ma"],
     "swing": ["error_pct"],
+    "chop_swing": ["error_pct"],
+    "chop_offset": ["vos_uv", "ripple_mv"],
+    "continuous_clock": ["change_uv", "change_average_uv"],
 }
 WORKING = {
     "furrow_bias": "bias_resistor.spice",
@@ -290,8 +365,9 @@ WORKING = {
     "furrow_amp": "amp_ideal.spice",
     "furrow_feedback": "feedback_resistor.spice",
 }
-PARAMETERS = {"vcm": 1.0, "core_a0": 1e4, "core_f1": 100, "core_f2": 1e9, "core_vos": 0,
-              "amp_rsupply": 1e4}
+PARAMETERS = {"vcm": 1.0, "core_a0": 1e4, "core_f1": 100, "core_f2": 1e9, "core_f2_phase2": 1e9,
+              "core_vos": 0, "amp_rsupply": 1e4, "amp_iclock": 0, "amp_ripple": 0,
+              "amp_error_first": 0, "amp_error_second": 0}
 
 
 @pytest.mark.parametrize("bench", sorted(FIGURES))
@@ -300,4 +376,12 @@ def test_broken_cell_gives_no_figure(tmp_path, bench, broken):
     text = (BENCHES / f"{bench}.sp").read_text()
     driver = "furrow_amp" if "furrow_amp.spice" in text else "furrow_core"
     figures = run_bench(bench, {**WORKING, driver: broken}, PARAMETERS, tmp_path)
+    assert not set(FIGURES[bench]) & set(figures)
+
+
+@pytest.mark.parametrize("bench", sorted(bench for bench in FIGURES if "furrow_clockgen.spice"
+                                         in (BENCHES / f"{bench}.sp").read_text()))
+@pytest.mark.parametrize("broken", ["missing.spice", "garbled.spice"])
+def test_broken_clock_generator_gives_no_figure(tmp_path, bench, broken):
+    figures = run_bench(bench, {**WORKING, "furrow_clockgen": broken}, PARAMETERS, tmp_path)
     assert not set(FIGURES[bench]) & set(figures)

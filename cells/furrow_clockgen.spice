@@ -1,0 +1,65 @@
+* furrow_amp chop clock generator: break-before-make phases from 3.3 V gates
+.subckt furrow_clockgen vdd vss clk chop p1 p2
+
+* clock gated by the mode, x high only with chop and clk both high
+Xnand_clk_p xb clk vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, the clock arrives through 1 kohm
+Xnand_chop_p xb chop vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as the clock input
+Xnand_clk_n xb clk nand_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 ; twice the inverter's, two in series
+Xnand_chop_n nand_mid chop vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; as the clock input
+Xx_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
+Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
+
+* phase 1 gate, p1 on while x is low and p2 is sensed off
+Xnor1_x_p nor1_mid x vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, so four times the NMOS
+Xnor1_q_p a1 q2 nor1_mid vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; as the other series device
+Xnor1_x_n a1 x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; near minimum, light load
+Xnor1_q_n a1 q2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; near minimum, light load
+
+* phase 2 gate, p2 on while x is high and p1 is sensed off
+Xnor2_x_p nor2_mid xb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; as phase 1
+Xnor2_q_p a2 q1 nor2_mid vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; as phase 1
+Xnor2_x_n a2 xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
+Xnor2_q_n a2 q1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
+
+* predrivers, a quarter of the drivers
+Xpre1_p b1 a1 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; sharp edge into the driver, little crossover
+Xpre1_n b1 a1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; half the PMOS
+Xpre2_p b2 a2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; as phase 1
+Xpre2_n b2 a2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; as phase 1
+
+* drivers into the switch gates of both choppers and the phase line
+Xdrive1_p p1 b1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; 10 to 90% rise near 0.4 ns at tt
+Xdrive1_n p1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; fall near 0.3 ns at tt, so the gap is sharp
+Xdrive2_p p2 b2 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; as phase 1
+Xdrive2_n p2 b2 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; as phase 1
+
+* sense of each phase at the driven line, then the delay that sets the gap
+* The sense NMOS, four times the width of the PMOS and its resistor, puts the sense threshold near
+* 0.8 to 0.9 V over the corners, under the 1.0 V at which a switch starts to conduct, so the delay
+* starts only once the phase is off. The resistor and the cmim then hold the other phase back by
+* about one RC (4.4 ns at tt), and a resistor tracks the corners better than a starved gate. The
+* NMOS discharges the cmim directly, so a rising phase blocks the other one at once.
+Xsense1_p s1_top p1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small beside the resistor
+Xrdelay1 s1_top s1 vss rppd w=0.5u l=56u ; 29 kohm, 112 squares
+Xsense1_n s1 p1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; low threshold, fast reset of the delay
+Xcdelay1 s1 vss cap_cmim w=10u l=10u ; 150 fF
+Xdelay1_p q1 s1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
+Xdelay1_n q1 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS, little crossover current
+Xsense2_p s2_top p2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
+Xrdelay2 s2_top s2 vss rppd w=0.5u l=56u ; as phase 1
+Xsense2_n s2 p2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; as phase 1
+Xcdelay2 s2 vss cap_cmim w=10u l=10u ; as phase 1
+Xdelay2_p q2 s2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
+Xdelay2_n q2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
+
+* start of the operating-point search
+* With both phases low every chopper switch is open and the first stage's gates and drains float,
+* and ngspice's search from zero can then fail at ff_cold, so we start it in phase 1. This sets no
+* state, since the phases follow chop and clk alone.
+.nodeset v(p1)=3 v(p2)=0
+
+* estimated wire loads of the phase lines to the core
+* The block spans a few tens of um, so its inner nets carry no long wire and no wire load here.
+Xwire_p1 p1 vss cparasitic c=100f
+Xwire_p2 p2 vss cparasitic c=100f
+.ends furrow_clockgen

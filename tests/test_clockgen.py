@@ -1,0 +1,98 @@
+# The clockgen bench on ideal phases with known gaps, in place of the clock generator
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from test_benches import run_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_INS = {"furrow_clockgen": "clockgen_phases.spice", "furrow_chopper": "chopper_load.spice"}
+FIGURES = {"gap_ns", "gap_max_ns", "edge_max_ns", "p1_continuous_min_v", "p2_continuous_max_v",
+           "idd_ua", "idd_static_na"}
+GAP_FIGURES = {"gap_ns", "gap_max_ns", "edge_max_ns"}
+VDD = 3.3
+LEVEL = 1.0
+ROUT = 1e3
+CHOPPER_C = 0.2e-12
+
+# Two choppers on each phase, driven through ROUT.
+TAU = ROUT * 2 * CHOPPER_C
+
+
+def phases(p1_fall, p2_rise, p2_fall, p1_rise, idd=0.0):
+    return {"clockgen_p1_fall": p1_fall, "clockgen_p2_rise": p2_rise, "clockgen_p2_fall": p2_fall,
+            "clockgen_p1_rise": p1_rise, "clockgen_rout": ROUT, "clockgen_idd": idd,
+            "chopper_c": CHOPPER_C}
+
+
+def expected_gap_ns(delay):
+    """Gap at the level between exponential edges that start delay apart, the falling one first."""
+    falling = TAU * math.log(VDD / LEVEL)
+    rising = TAU * math.log(VDD / (VDD - LEVEL))
+    return (delay + rising - falling) * 1e9
+
+
+# least and largest gap, each kind of edge the shorter in turn
+
+@pytest.mark.parametrize("gap_falling_p1, gap_falling_p2", [(3e-9, 5e-9), (5e-9, 3e-9)])
+def test_gap_least_and_largest(tmp_path, gap_falling_p1, gap_falling_p2):
+    figures = run_bench("clockgen", STAND_INS,
+                        phases(1e-9, 1e-9 + gap_falling_p1, 1e-9, 1e-9 + gap_falling_p2),
+                        tmp_path)
+    shorter, longer = sorted([gap_falling_p1, gap_falling_p2])
+    assert figures["gap_ns"] == pytest.approx(expected_gap_ns(shorter), abs=0.1)
+    assert figures["gap_max_ns"] == pytest.approx(expected_gap_ns(longer), abs=0.1)
+    assert figures["edge_max_ns"] == pytest.approx(TAU * math.log(9) * 1e9, rel=0.03)
+
+
+def test_overlap_is_not_a_gap(tmp_path):
+    figures = run_bench("clockgen", STAND_INS, phases(4e-9, 2e-9, 1e-9, 4e-9), tmp_path)
+    assert figures["gap_ns"] <= 0
+    assert figures["gap_ns"] == pytest.approx(expected_gap_ns(-2e-9), abs=0.1)
+    assert figures["gap_max_ns"] == pytest.approx(expected_gap_ns(3e-9), abs=0.1)
+
+
+# continuous mode and supply current
+
+def test_continuous_levels_and_supply(tmp_path):
+    figures = run_bench("clockgen", STAND_INS, phases(1e-9, 4e-9, 1e-9, 4e-9, idd=2.5e-6),
+                        tmp_path)
+    assert figures["p1_continuous_min_v"] == pytest.approx(VDD, abs=1e-3)
+    assert figures["p2_continuous_max_v"] == pytest.approx(0, abs=1e-3)
+    assert figures["idd_ua"] == pytest.approx(2.5, rel=0.01)
+    assert figures["idd_static_na"] == pytest.approx(0, abs=1)
+
+
+# missing edges and broken cells
+
+def test_missing_edge_gives_no_gap(tmp_path):
+    figures = run_bench("clockgen", STAND_INS, phases(1e-9, 1.5e-6, 1e-9, 4e-9), tmp_path)
+    assert not GAP_FIGURES & set(figures)
+    assert "idd_ua" in figures
+
+
+@pytest.mark.parametrize("cell", ["furrow_clockgen", "furrow_chopper"])
+@pytest.mark.parametrize("broken", ["missing.spice", "garbled.spice"])
+def test_broken_cell_gives_no_figure(tmp_path, cell, broken):
+    figures = run_bench("clockgen", {**STAND_INS, cell: broken}, phases(1e-9, 4e-9, 1e-9, 4e-9),
+                        tmp_path)
+    assert not FIGURES & set(figures)
+
+
+# the bench's load against the stage
+
+def sizes(path, instance):
+    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == [instance]]
+    assert len(lines) == 1, f"{path.name} has {len(lines)} lines for {instance}"
+    return dict(re.findall(r"(\w+)=(\S+)", lines[0]))
+
+
+@pytest.mark.parametrize("instance", ["XCH1", "XCH2"])
+def test_chopper_sizes_match_stage(instance):
+    bench = sizes(ROOT / "benches" / "clockgen.sp", instance)
+    stage = sizes(ROOT / "cells" / "furrow_stage1.spice", instance)
+    assert set(bench) == {"w", "l", "ng"}
+    assert bench == stage
