@@ -5,12 +5,12 @@
 .csparam first={0.5 / fclk}
 
 * supply and input
-* The ideal output rests at 0.4 V, ramps to 2.6 V in 20 us and rests there in the first half, and
-* goes the other way in the second. Each half is a run of its own, so that the two run side by
-* side, and each rest holds a whole clock period, so that the averages reach both ends.
+* The ideal output rests at 0.4 V and ramps to 2.6 V in 20 us in the first half, and rests at 2.6 V
+* and ramps down in the second. Each half is a run of its own, so that the two run side by side,
+* and each rest holds a whole clock period, so that the averages reach both ends.
 .param start={half == 1 ? 0.94 : 1.16} finish={half == 1 ? 1.16 : 0.94}
 VDD vdd 0 {vdd}
-VIN in 0 pwl(0 {start} 3u {start} 23u {finish} 26u {finish})
+VIN in 0 pwl(0 {start} 3u {start} 23u {finish})
 VREF ref 0 1.0
 RS in inp 1k
 
@@ -32,12 +32,12 @@ CL out 0 10p
 .option method=gear reltol=1e-4 gmin=1e-11
 .control
 set num_threads=1
-tran 20n 26u 0 20n
+tran 20n 23u 0 20n
 let ideal = 1.0 + 10 * (v(in) - 1.0)
 let area = integ(v(out) - ideal)
 
 * error averaged over each whole clock period, from the first rising edge
-let windows = floor((26u - first) / period)
+let windows = floor((23u - first) / period)
 let worst = 0
 let j = 0
 while j < windows

@@ -14,4 +14,10 @@ Xstart_pullup start vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 ; always on, abou
 Xstart_sense start vn vss vss sg13_hv_nmos w=80u l=4u ng=16 ; copies the loop current
 Xstart_inject vbp start vss vss sg13_hv_nmos w=1u l=4u ng=1 ; weak, limits power-up overshoot
 Xwire vbp vss cparasitic c=50f ; estimated wire load
+
+* start of the operating-point search
+* The loop has a second, dead state at zero current, and the search from zero takes gmin stepping
+* to leave it, so we start it near the running vbp of vdd - 0.9 V. It sets no state, since the
+* start-up holds the dead state off.
+.nodeset v(vbp)=2.4
 .ends furrow_bias

@@ -42,7 +42,7 @@ The first cut read 41.6 nV/rtHz at 1 kHz and ss_hot, and 42.0 at the crossed cor
 2. Mirror at 48 um by 5 um, which keeps the mirror pole, on the first cut's schematic. noise_1k was 38.3 at ss_hot and 38.8 at ss_bcs_hot, and the phase margin held at 60.7 deg. But Vgs3 rose so far above Vgs6 that M4 neared triode at ff_hot. The open-loop gain fell from 87.3 to 82.6 dB, the systematic offset grew to -1.64 mV and the function error to 0.96 %. Rejected.
 3. Mirror at 120 um by 4.5 um on the settled sizes, with the core extracted. noise_1k was 38.2 at ss_hot and 38.7 at ss_bcs_hot, and the bandwidth rose to 1.72 MHz. The phase margin fell from 58.6 to 57.5 deg at ff_cold. Rejected.
 
-The stretch row stays missed at 40.8 nV/rtHz at ss_hot on the extracted core, and it is listed in signoff/pending. A chopper around the first stage would remove the flicker noise of the pair and the mirror together.
+The stretch row stayed missed at 40.8 nV/rtHz at ss_hot on the extracted core while the sizes were settled. When the first stage was redrawn for the chopper mode we took the third attempt's mirror, 120 um by 4.5 um, and paid for its phase margin with second-stage current (see the next section but one). noise_1k is now met, 38.3 nV/rtHz at ss_hot on the extracted core.
 
 Phase margin lost to the drawn core's wiring
 --------------------------------------------
@@ -53,3 +53,33 @@ Systematic offset over its budget
 ---------------------------------
 
 The first cut's systematic offset was -0.64 mV at ff_hot, over the 0.5 mV budget of the plan, because Vgs3 sat above Vgs6 there. We widened the mirror from 96 um to 120 um, which lowers Vgs3. The offset with mismatch off is now -0.17 to -0.40 mV over the five corners on the extracted core (``signoff sim signoff/furrow_amp.toml offset --samples 0``). The wider mirror has a lower pole and cost 0.8 deg at ff_cold, which the second stage's extra current above pays back.
+
+Phase margin with the choppers and the longer mirror
+----------------------------------------------------
+
+The first core drawn with the choppers, the 4.5 um mirror and the first-cut switch sizes (CH1 64 um and CH2 20 um) read 56.8 to 56.9 deg at ff_cold in both static phases, from a hand run of the unity-gain loop on its extraction. That is under the 57 deg we hold at ff_cold, against 58.6 deg before. The longer mirror lowers its pole, and CH2 adds about 70 fF to each of g and n1. A sweep of CH2's width at ff_cold moved the margin by under 0.6 deg between 10 and 60 um, so the switches were not where to win it back. We raised the second stage from 36 to 40 bias units (900 to 1000 uA), which raises gm6 and the second pole, and settled the switches at 54 um (CH1) and 18 um (CH2). The extracted core then read 57.9 deg at ff_cold in both phases. The supply current at tt rose by about 0.1 mA.
+
+Clock generator delay that left the rails
+-----------------------------------------
+
+The first clock generator set its gap with long, weak devices (0.5 um by 8 um and 0.5 um by 2 um). At ss_cold the transient stopped with "timestep too small". The cause was real and not numerical. Channel charge from the long devices pushed the sense nodes to 3.6 V on a 3.0 V supply and to -0.57 V. Switching ngspice to the trapezoidal method made it run, but that would only have hidden the fault. We replaced the delay by an rppd resistor into a 150 fF cmim, with a sense NMOS four times the width of its PMOS so that the delay starts only once the phase is under 1.0 V. Every inner node now stays within 0.17 V of the rails, and the gap spreads by 1.9 times over the corners instead of about 3 times.
+
+Operating point lost with the choppers in the loop
+--------------------------------------------------
+
+With the clock generator and the switches in place, ngspice's operating-point search failed at some corners and mismatch samples (open_loop at ff_cold and vcm = 1.2 V, four of 150 offset samples, the startup deck's reference point at ff_cold, and the model bench's block decks). It went through gmin and source stepping to a transient operating point, which in the startup deck landed in a wrong state, so that a bias that had started looked dead. The search starts with every node at zero, where both phases are low, every switch is open and the first stage's gates and drains float. We start it in phase 1 with a nodeset on p1 and p2 inside furrow_clockgen. The phases still follow chop and clk, so the nodeset sets no state. The unity_loop deck also sets the output and inn to vcm, since its search stalled at ff_cold without that.
+
+Start-up figure with the clock running
+--------------------------------------
+
+The startup deck with the clock running read 19 us, nearly the whole run. Each clock edge kicks the stage currents by more than 1 % for a few nanoseconds, so the last excursion was always the last edge. In chopper mode the deck now judges the currents averaged over one clock period, each average placed at the centre of its window, and reads 2.0 us at tt. Continuous mode keeps the currents as they are.
+
+Chopper-mode transients too slow for CI
+---------------------------------------
+
+The first chopper-mode function bench ran the swing bench's 100 us triangle with the clock running, and took 7 min at tt on the extracted core. Each clock edge costs about 150 time points, and the 700 devices of the extracted core make every point dear. The bench now runs each half of the sweep as a run of its own and ramps the ideal output over 20 us after a clock period of rest at the half's start, so that the two halves' rests hold both ends of the swing. The faster ramp makes the lag behind the input larger, so the bench is stricter than the continuous one, not looser. We also tried reltol = 1e-3, which saved about a third of the time at tt, but at ff_cold the run stopped with "timestep too small" at inp, where CH1's charge lands at each edge. At 2e-4 it ran and saved only 14 %, so the bench keeps the configuration's 1e-4. Even there the ff_cold run of the shorter sweep stopped at the same node 18 us in. A gmin of 1e-11, ten times ngspice's default, let it run at every corner, and it adds at most 10 pA a volt to any node.
+
+A chopper fault that phase 2 does not show
+------------------------------------------
+
+The first chopper fault that we planted kept M3 wired as a diode, as in the continuous stage (tests/faults/mirror_diode_kept.patch). Phase 1 still works, since CH2 then joins M3's drain to g. We expected chop_phase_margin to catch it in phase 2, where M3's diode loads n1. It does not: the first stage's gain falls to about 3, but the loop still crosses unity near 10 MHz with 80 deg of margin at ff_cold. The chop_noise bench refuses that phase's operating point, whose output rails at 0.28 V, and a bench that stops is no catch. The fault stays in as a listed miss in signoff/pending. The planted fault that the chopper mode catches is the mirror left outside the choppers (tests/faults/mirror_outside_chopper.patch), which chop_noise_1k finds at every corner.
