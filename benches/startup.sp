@@ -55,11 +55,11 @@ set stage2_op = "$&stage2_op"
 * ngspice starts a transient from the DC value of a PWL source, so we clear them after the op.
 alter VDD dc=0
 alter VCHOP dc=0
-* Chopper mode runs 11 us after the ramp, twice its row's 5 us, since its clock edges make every
+* Chopper mode runs 8 us after the ramp, 3 us past its row's 5 us, since its clock edges make every
 * time point dearer.
 let stop = ramp_time + 19e-6
 if chop_mode > 0
-  let stop = ramp_time + 11e-6
+  let stop = ramp_time + 8e-6
 end
 tran 10n $&stop 0 20n
 let supply_at_start = v(vdd)[0]

@@ -2,6 +2,7 @@
 .include ../cells/furrow_amp.spice
 .param chop=0 fclk=500k
 .csparam window={2 / fclk}
+.csparam chop_mode={chop}
 
 * supply and input
 VDD vdd 0 {vdd}
@@ -27,12 +28,16 @@ CL out 0 10p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 20u
+
+* Chopper mode starts from its first phase's operating point and needs only a few periods, while
+* continuous mode keeps the 20 us run.
+let stop = 20u - chop_mode * 8u
+tran 10n $&stop
 
 * average over the last two clock periods, which is the idle current in continuous mode
 let idd = abs(i(VDD))
-let from = 20u - window
-meas tran idd_a avg idd from=$&from to=20u
+let from = stop - window
+meas tran idd_a avg idd from=$&from to=$&stop
 let idd_ma = idd_a * 1e3
 echo "idd_ma = $&idd_ma"
 .endc
