@@ -2,7 +2,7 @@
 .include ../cells/furrow_amp.spice
 .param fclk=500k
 .csparam period={1 / fclk}
-.csparam first={0.5 / fclk}
+.csparam first={0.1 / fclk}
 
 * supply and input
 VDD vdd 0 {vdd}
@@ -10,8 +10,8 @@ VIN in 0 1.0
 VREF ref 0 1.0
 RS in inp 1k
 
-* chopper mode on a 500 kHz clock with 2 ns edges
-VCLK clock_source 0 pulse(0 {vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
+* chopper mode on a 500 kHz clock with 2 ns edges, the first after 0.2 us
+VCLK clock_source 0 pulse(0 {vdd} {0.1 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
 VCHOP chop_source 0 {vdd}
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k

@@ -32,7 +32,8 @@ CL out 0 10p
 .option method=gear reltol=1e-4 gmin=1e-11
 .control
 set num_threads=1
-tran 20n 23u 0 20n
+* Between the clock's edges the circuit moves slowly, so a 40 ns step limit is enough there.
+tran 20n 23u 0 40n
 let ideal = 1.0 + 10 * (v(in) - 1.0)
 let area = integ(v(out) - ideal)
 
