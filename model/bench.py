@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -12,6 +13,11 @@ import extraction  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_NAME = "furrow_amp_model"
+
+# The admittance deck takes as long as the other three block decks together, and the transistors'
+# gain-10 benches need none of them, so three ngspice runs go side by side, each on one thread. A
+# planted fault reruns this bench at every corner on a share of the cores, where this halves its time.
+BLOCK_DECKS_SIDE_BY_SIDE = 2
 
 # Continuous mode, with the clock stopped, as in the benches
 MODE_PINS = """\
@@ -251,19 +257,24 @@ def extract(folder, header, netlist, top):
         runs.append(ADMITTANCE_RUN.format(source=source, low=10, high=1e6, prints="\n".join(prints)))
     runs.append('echo "frequency_low = $&frequency_low"\necho "frequency_high = $&frequency_high"')
     runs.append(BRANCH_RUN.format(low=10, high=1e6))
-    log = run_deck(folder, "admittance", ADMITTANCE_DECK.format(runs="\n".join(runs), **blocks))
-    names = extraction.admittance_names() + ["y_branch_re", "y_branch_im", "v_n1", "v_out",
-                                             "i_stage1", "i_stage2", "i_bias"]
-    figures = extraction.read_figures(log, names)
-    parameters = extraction.stage_parameters(figures)
+    admittance_names = extraction.admittance_names() + ["y_branch_re", "y_branch_im", "v_n1",
+                                                        "v_out", "i_stage1", "i_stage2", "i_bias"]
+    decks = [
+        ("admittance", ADMITTANCE_DECK.format(runs="\n".join(runs), **blocks), admittance_names),
+        ("noise_blocks", NOISE_DECK.format(**blocks), ["noise_10", "noise_1k", "noise_100k"]),
+        ("output", OUTPUT_DECK.format(**blocks), ["i_out_n1_high", "i_out_n1_low"]),
+        ("swing", SWING_DECK.format(**blocks), ["v_low", "v_high"]),
+    ]
+    with ThreadPoolExecutor(max_workers=BLOCK_DECKS_SIDE_BY_SIDE) as pool:
+        logs = [(pool.submit(run_deck, folder, name, text), names) for name, text, names in decks]
 
-    # noise, output stage currents and swing
-    log = run_deck(folder, "noise_blocks", NOISE_DECK.format(**blocks))
-    figures.update(extraction.read_figures(log, ["noise_10", "noise_1k", "noise_100k"]))
-    log = run_deck(folder, "output", OUTPUT_DECK.format(**blocks))
-    figures.update(extraction.read_figures(log, ["i_out_n1_high", "i_out_n1_low"]))
-    log = run_deck(folder, "swing", SWING_DECK.format(**blocks))
-    figures.update(extraction.read_figures(log, ["v_low", "v_high"]))
+    # The stages are judged before the other decks are read, since a stage of the wrong sign
+    # also spoils the swing.
+    admittance, names = logs[0]
+    figures = extraction.read_figures(admittance.result(), names)
+    parameters = extraction.stage_parameters(figures)
+    for log, names in logs[1:]:
+        figures.update(extraction.read_figures(log.result(), names))
 
     parameters.update(extraction.operating_parameters(figures))
     parameters.update(extraction.swing_parameters(figures))
@@ -284,13 +295,15 @@ def measure(folder, header, netlist):
 
     top = folder / "furrow_amp_transistors.spice"
     top.write_text(transistor_top())
-    parameters, figures = extract(folder, header, netlist, top)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(closed_loop, folder / "transistors", header, netlist, top)
+        parameters, figures = extract(folder, header, netlist, top)
+    transistors = transistors.result()
     card = folder / "furrow_amp_model.spice"
     card.write_text(extraction.model_card(MODEL_NAME, parameters))
     model_top = folder / "furrow_amp_model_top.spice"
     model_top.write_text(f".include {card}\n" + MODEL_TOP.format(model=MODEL_NAME))
 
-    transistors = closed_loop(folder / "transistors", header, netlist, top)
     model = closed_loop(folder / "model", header, netlist, model_top)
     branch = extraction.compensation_branch(figures)
     return {
