@@ -193,13 +193,13 @@ class BenchError(Exception):
     pass
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, timeout=600):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=600)
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice timed out") from None
     log = result.stdout + result.stderr

@@ -145,7 +145,10 @@ def noise_record(corner, kind):
 
 def distortion_record(corner, kind):
     folder, amplifier = decks(corner, kind)
-    log = bench.run_deck(folder, "distortion_record", DISTORTION_DECK.format(amplifier=amplifier))
+    # Five periods at 0.1 us steps on the extracted core take about ten minutes, so this deck gets
+    # an hour where the model bench's decks get ten minutes.
+    log = bench.run_deck(folder, "distortion_record", DISTORTION_DECK.format(amplifier=amplifier),
+                         timeout=3600)
     return read_fourier(log, 1e3)
 
 
