@@ -83,3 +83,12 @@ A chopper fault that phase 2 does not show
 ------------------------------------------
 
 The first chopper fault that we planted kept M3 wired as a diode, as in the continuous stage (tests/faults/mirror_diode_kept.patch). Phase 1 still works, since CH2 then joins M3's drain to g. We expected chop_phase_margin to catch it in phase 2, where M3's diode loads n1. It does not: the first stage's gain falls to about 3, but the loop still crosses unity near 10 MHz with 80 deg of margin at ff_cold. The chop_noise bench refuses that phase's operating point, whose output rails at 0.28 V, and a bench that stops is no catch. The fault stays in as a listed miss in signoff/pending. The planted fault that the chopper mode catches is the mirror left outside the choppers (tests/faults/mirror_outside_chopper.patch), which chop_noise_1k finds at every corner.
+
+CI at its time limit
+--------------------
+
+With the chopper mode in place, two clean CI runs took 15 min 0 s and 15 min 26 s on 8 cores, against the 15 minutes that we hold CI to. The spec check keeps all eight cores busy for about twelve minutes. The transients with the clock running (chop_offset and chop_swing) take 44 % of its CPU time, and the 305 mismatch samples of offset_sigma and gain_error_mismatch take another 31 %. After the spec check, the planted C_c fault reran the model bench at the five corners on two cores and took about 150 s, while the other faults were done in under 90 s.
+
+Two changes brought it down without touching a bench's figures. ngspice's operating-point search first tries a plain Newton solve, which fails at most corners once the extracted core and the clock generator are in the circuit, and only then steps gmin. The configurations now skip the first attempt (the option noopiter). That gives the same operating points and took 11 % less CPU time on the AC and DC benches, against the mean of two runs without it. The model bench now runs its block decks and the transistors' gain-10 benches side by side, three ngspice runs at a time, so its five corners on two jobs take 72 s instead of 159 s, with the same figures.
+
+Two other cuts were tried and left out. Nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
