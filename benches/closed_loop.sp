@@ -17,8 +17,8 @@ RCHOP chop_source chop 1k
 XA vdd 0 inp ref out clk chop furrow_amp
 CL out 0 10p
 
-* search for the operating point from the output's own level
-.nodeset v(out)=1.0
+* search from the first point of the DC sweep, where the output sits at 0.6 V
+.nodeset v(out)=0.6 v(inp)=0.96
 
 .option method=gear reltol=1e-4
 .control

@@ -24,7 +24,9 @@ CL out 0 10p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 20n 100u 0 20n
+* The triangle is slow, so a 100 ns step limit resolves it. A 20 ns limit gave the same error to
+* six digits at tt, ss_hot and ff_hot in three times the time.
+tran 20n 100u 0 100n
 let ideal = 1.0 + 10 * (v(in) - 1.0)
 let error = abs(v(out) - ideal)
 let error_pct = vecmax(error) / 2.2 * 100
