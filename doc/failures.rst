@@ -87,8 +87,10 @@ The first chopper fault that we planted kept M3 wired as a diode, as in the cont
 CI at its time limit
 --------------------
 
-With the chopper mode in place, two clean CI runs took 15 min 0 s and 15 min 26 s on 8 cores, against the 15 minutes that we hold CI to. The spec check keeps all eight cores busy for about twelve minutes. The transients with the clock running (chop_offset and chop_swing) take 44 % of its CPU time, and the 305 mismatch samples of offset_sigma and gain_error_mismatch take another 31 %. After the spec check, the planted C_c fault reran the model bench at the five corners on two cores and took about 150 s, while the other faults were done in under 90 s.
+With the chopper mode in place, a clean CI run took 15 min 0 s on 8 cores (db92711), against the 15 minutes that we hold CI to. The spec check keeps all eight cores busy for about twelve minutes. The transients with the clock running (chop_offset and chop_swing) take 44 % of its CPU time, and the 305 mismatch samples of offset_sigma and gain_error_mismatch take another 31 %. After the spec check, the planted C_c fault reran the model bench at the five corners on two cores and took about 150 s, while the other faults were done in under 90 s.
 
 Two changes brought it down without touching a bench's figures. ngspice's operating-point search first tries a plain Newton solve, which fails at most corners once the extracted core and the clock generator are in the circuit, and only then steps gmin. The configurations now skip the first attempt (the option noopiter). That gives the same operating points and took 11 % less CPU time on the AC and DC benches, against the mean of two runs without it. The model bench now runs its block decks and the transistors' gain-10 benches side by side, three ngspice runs at a time, so its five corners on two jobs take 72 s instead of 159 s, with the same figures.
 
-Two other cuts were tried and left out. Nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
+Two other cuts were tried and left out. On the offset bench, nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
+
+Two more cuts followed, each giving the same figures: the swing bench's triangle now runs with a 100 ns step limit in place of 20 ns, and closed_loop starts its operating-point search at its sweep's first point. Clean runs took 15 min 26 s with noopiter alone, 15 min 47 s with the model bench's change as well, and 15 min 17 s with all four at 2b5e260, on a machine where the same work varies by about 5 % from run to run. CI therefore still stands at its limit. What would cut it for good is the count of devices that ngspice evaluates. Magic extracts every finger as a device of its own, 764 in the core against 17 devices when the parallel fingers are joined, and one run of chop_offset on a netlist joined that way took 3.7 s against 42 s. That changes the netlist that the core is signed off on, and how its mismatch is drawn, so it is left for a review of its own.

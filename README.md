@@ -1,6 +1,6 @@
 # furrow_amp
 
-furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivered as hard IP for IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors. It is a two-stage Miller amplifier with a PMOS input pair. Its right-half-plane zero is controlled by an rppd nulling resistor in series with the compensation capacitor, as in Black's R-C compensation method (High Speed CMOS A/D Conversion Techniques, Section 5.3.1C). The bias is a constant-gm cell whose resistor is also rppd, so the zero tracks 1/gm6 over process and temperature.
+furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivered as hard IP for IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors. It is a two-stage Miller amplifier with a PMOS input pair. Its right-half-plane zero is controlled by an rppd nulling resistor in series with the compensation capacitor, as in Black's R-C compensation method (High Speed CMOS A/D Conversion Techniques, Section 5.3.1C). The bias is a constant-gm cell whose resistor is also rppd, so the zero tracks 1/gm6 over process and temperature. A chopper mode, selected by the pin chop and clocked from the pin clk, chops the first stage to remove its flicker noise and random offset. In continuous mode the amplifier meets every row of the specification.
 
 ```
               vdd
@@ -11,89 +11,118 @@ furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivere
         +------------------|---------------------------|-------+
                            |                           |
     inp --[1k source]--+   |  furrow_stage1            |  furrow_stage2
-                       +--(M1/M2 PMOS pair, M5 tail,   (M6 NMOS common source, M7 PMOS source,
-    fb ----------------+    M3/M4 NMOS mirror) --n1-->  C_c + R_z from out to n1) -----+---- out
+                       +--(CH1, M1/M2 PMOS pair,       (M6 NMOS common source, M7 PMOS source,
+    fb ----------------+    M5 tail, M3/M4 NMOS   -n1-> C_c + R_z from out to n1) -----+---- out
+                            mirror, CH2)                                               |
+                              p1 p2                                                    |
+    clk, chop --> furrow_clockgen (break-before-make phases p1, p2)                    |
                                                                                        |
         furrow_feedback:  out --R_f 7.8k-- fb --R_g 0.87k-- ref (1.0 V from the bench) -+
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/furrow_amp.toml`, the run that CI makes. Every transistor bench simulates furrow_core as extracted from its layout (capacitance only), with the bias and the feedback network as schematics, so their source column reads "extracted core". The two model rows come from the model bench in the same run, which fills the Verilog-A model from block simulations of the extracted core at each corner. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and over both input common modes where the row asks for them. The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, the curves and the model.
+The figures below come from `signoff run signoff/furrow_amp.toml`, the run that CI makes. Every transistor bench simulates furrow_core as extracted from its layout (capacitance only), with the bias, the clock generator and the feedback network as schematics, so their source column reads "extracted core". The two model rows come from the model bench in the same run, which fills the Verilog-A model from block simulations of the extracted core at each corner. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and over both input common modes where the row asks for them. The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, the curves, the chopper mode and the model.
 
 | Row | Limit | Worst | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| noise_100k | at most 12 nV/rtHz | 9.07 nV/rtHz | ss_hot | extracted core | met |
-| open_loop_gain | at least 80 dB | 87.4 dB | ff_hot, vcm = 0.8 V | extracted core | met |
-| phase_margin | at least 55 deg | 58.6 deg | ff_cold, vcm = 0.8 V | extracted core | met |
-| bandwidth | at least 1.5 MHz | 1.72 MHz | ss_hot | extracted core | met |
-| offset_sigma | at most 2 mV | 0.36 mV | ff_hot, 30 samples | extracted core | met |
-| startup | at most 5 us | 1.61 us | ss_hot | extracted core | met |
-| supply_current | at most 1.5 mA | 1.25 mA | tt | extracted core | met |
-| function_typical | at most 1 % | 0.29 % | tt | extracted core | met |
-| function | at most 1 % | 0.39 % | ss_hot | extracted core | met |
-| model_agreement | within 15 % | -1.27 % | ff_cold | model and extracted core | met |
+| noise_100k | at most 12 nV/rtHz | 9.08 nV/rtHz | ss_hot | extracted core | met |
+| open_loop_gain | at least 80 dB | 88.0 dB | ff_hot, vcm = 0.8 V | extracted core | met |
+| phase_margin | at least 55 deg | 57.9 deg | ff_cold, vcm = 1.2 V | extracted core | met |
+| bandwidth | at least 1.5 MHz | 1.73 MHz | ss_hot | extracted core | met |
+| offset_sigma | at most 2 mV | 0.27 mV | ff_hot, 30 samples | extracted core | met |
+| startup | at most 5 us | 1.64 us | ss_hot | extracted core | met |
+| supply_current | at most 1.5 mA | 1.36 mA | tt | extracted core | met |
+| function_typical | at most 1 % | 0.28 % | tt | extracted core | met |
+| function | at most 1 % | 0.38 % | ss_hot | extracted core | met |
+| model_agreement | within 15 % | -1.85 % | ff_hot | model and extracted core | met |
 | model_bandwidth | at least 1.5 MHz | 1.70 MHz | ss_hot | model | met |
-| noise_1k (stretch) | at most 40 nV/rtHz | 40.8 nV/rtHz | ss_hot | extracted core | missed |
-| gain_error (stretch) | within 0.3 % | -0.080 % | ff_hot | extracted core | met |
-| gain_error_mismatch (stretch) | within 0.3 % | -0.188 % | ff_hot, 30 samples | extracted core | met |
+| noise_1k (stretch) | at most 40 nV/rtHz | 38.3 nV/rtHz | ss_hot | extracted core | met |
+| gain_error (stretch) | within 0.3 % | -0.067 % | ff_hot | extracted core | met |
+| gain_error_mismatch (stretch) | within 0.3 % | -0.222 % | ff_hot, 30 samples | extracted core | met |
 
-The drawn core is also judged on its own by `signoff run signoff/furrow_core.toml`. It has no DRC errors, matches its schematic in LVS, and holds the phase margin after extraction at tt (68.1 deg), ss_hot (75.3 deg) and ff_cold (58.6 deg), with furrow_bias as a plain schematic. Everything still open is listed in signoff/pending, which `make test` prints at its end.
+The chopper mode's rows are the project's own, in signoff/furrow_amp.toml beside the locked ones, and they are held like them. The noise rows are estimates from .noise in each static phase, since ngspice has no periodic noise analysis. The rows marked printed carry no limit.
+
+| Row | Limit | Worst | Corner | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| chop_phase_margin (phase 2) | at least 55 deg | 57.9 deg | ff_cold, vcm = 1.2 V | extracted core | met |
+| chop_function | at most 1 % | 0.70 % | ss_hot | extracted core | met |
+| chop_offset_sigma | at most 20 uV | 3.05 uV | ss_hot, 10 samples | extracted core | met |
+| chop_offset_mean | printed | -121 to -350 uV | tt, ss_hot and ff_cold, 10 samples | extracted core | printed |
+| chop_noise_1k | at most 12 nV/rtHz | 8.55 nV/rtHz | ss_hot | extracted core, estimate from .noise | met |
+| chop_noise_10 | at most 15 nV/rtHz | 10.4 nV/rtHz | ss_hot | extracted core, estimate from .noise | met |
+| chop_supply_current | at most 1.5 mA | 1.36 mA | tt | extracted core | met |
+| chop_startup | at most 5 us | 2.27 us | ss_hot | extracted core | met |
+| chop_ripple | printed | 88 to 97 mV peak to peak | tt, each of 10 mismatch samples | extracted core | printed |
+| clock_gap | printed | 3.21 to 6.04 ns | ff_cold to ss_hot | schematic | printed |
+| ch1_resistance | printed | 85.1 ohm | ss_hot, vcm = 1.2 V | schematic | printed |
+
+The drawn core is also judged on its own by `signoff run signoff/furrow_core.toml`. It has no DRC errors, matches its schematic in LVS, and holds the phase margin after extraction at tt (66.3 deg), ss_hot (72.1 deg) and ff_cold (57.9 deg) in continuous mode, with furrow_bias and furrow_clockgen as plain schematics. Everything still open is listed in signoff/pending, which `make test` prints at its end.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
 | furrow_bias | vdd vss vbp | beta multiplier with K = 4, 3.5 kohm rppd R_bias, 25 uA a branch at tt, start-up that lets go near 1 uA of loop current |
-| furrow_stage1 | vdd vss vbp inp inn n1 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well, 120 um by 4 um NMOS mirror |
-| furrow_stage2 | vdd vss vbp n1 out | 900 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
+| furrow_stage1 | vdd vss vbp inp inn n1 p1 p2 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well, 120 um by 4.5 um NMOS mirror, wired as two half-circuits between the input chopper CH1 and the output chopper CH2 |
+| furrow_chopper | a b ya yb s1 s2 vss | four NMOS switches of minimum length, w and l given by each instance (CH1 54 um, CH2 18 um) |
+| furrow_stage2 | vdd vss vbp n1 out | 1000 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
 | furrow_feedback | out fb ref vss | ten equal rppd units of 0.865 kohm, nine in R_f and one in R_g |
-| furrow_core | vdd1 vdd2 vss vbp inp inn out | stage 1 on vdd1 and stage 2 on vdd2, drawn in layout/furrow_core.py |
-| furrow_amp | vdd vss inp ref out | bias, core and feedback, with inn tied to fb |
+| furrow_clockgen | vdd vss clk chop p1 p2 | 3.3 V gates that make the break-before-make phases from clk, with p1 held high while chop is low |
+| furrow_core | vdd1 vdd2 vss vbp inp inn out p1 p2 | stage 1 on vdd1 and stage 2 on vdd2, drawn in layout/furrow_core.py |
+| furrow_amp | vdd vss inp ref out clk chop | bias, clock generator, core and feedback, with inn tied to fb |
 
-The cells are hand-written SPICE in cells/, one block a file, and each device carries the reason for its size. The benches in benches/ are plain ngspice decks. Each drives the input through 1 kohm, loads the output with 10 pF, and prints its figures as `name = number`.
+The cells are hand-written SPICE in cells/, one block a file, and each device carries the reason for its size. The benches in benches/ are plain ngspice decks. Each drives the input through 1 kohm, loads the output with 10 pF, drives clk and chop through 1 kohm with 2 ns edges, and prints its figures as `name = number`.
 
 | Bench | What it measures |
 | --- | --- |
 | noise | input-referred noise at 1 kHz and 100 kHz, gain 10, noiseless source, with each device's share written for `make noise_breakdown` |
 | open_loop | open-loop gain, loop closed at DC by 1 GH with 1 F holding inn at AC ground |
-| unity_loop | phase margin and unity-gain frequency from a Tian probe at inn |
+| unity_loop | phase margin and unity-gain frequency from a Tian probe at inn, in the static phase that the parameter phase names |
 | closed_loop | bandwidth, DC gain error and the feedback network's resistance |
 | offset | input offset in unity gain, one mismatch sample a run |
-| startup | settle time of the bias, stage 1 and stage 2 currents after a 1 us supply ramp |
-| supply | idle supply current at the end of a transient |
+| startup | settle time of the bias, stage 1 and stage 2 currents after a 1 us supply ramp, with the clock stopped or, in chopper mode, running and the currents averaged over a clock period |
+| supply | supply current averaged over the last two clock periods of a transient, in either mode |
 | swing | output error while the ideal output sweeps 0.4 to 2.6 V |
+| chop_swing | chopper mode: output error averaged over each clock period while the ideal output sweeps 0.4 to 2.6 V (one half of the sweep a run) |
+| chop_offset | chopper mode: input offset at gain 10, averaged over a whole clock period after two periods of settling, and the output ripple over that period |
+| chop_noise | chopper mode: a command bench (benches/chop_noise.py) that estimates the noise at 10 Hz and 1 kHz from .noise in each static phase |
+| clockgen | the clock generator's gap between the phases, its edges, its levels in continuous mode and its current |
+| switch | one input chopper switch's on-resistance, and its thermal noise in .noise against 4kT/R_on |
+| continuous_clock | continuous mode with the clock stopped and then running, for `make continuous_clock` |
 | model | a command bench (model/bench.py) that fills the Verilog-A model from block simulations at the corner, then runs closed_loop and noise on the model and on the transistors |
 
 ## Model
 
-model/furrow_amp.va is a Verilog-A macromodel of the bias and core together, compiled by OpenVAF into build/model/furrow_amp.osdi by `make` and loaded through the configuration's [spice] osdi. It holds gm1 into ro1 and C1 at n1, gm6 into ro2 and C2 at the output, C_c in series with R_z between them, the input capacitance and an input-referred noise source with white and 1/f parts, with smooth limits on the stage currents and the output swing. The model bench measures every parameter at the corner it runs, from admittances of the core at 10 Hz and 1 MHz with the other nodes held at AC ground, .noise at 10 Hz, 1 kHz and 100 kHz, an overdriven operating point and a DC sweep of the output swing (model/extraction.py, tested on an ideal stand-in in tests/test_model.py). Its closed-loop bandwidth at gain 10 is 1.1 to 1.3 % under the transistors' at every corner.
+model/furrow_amp.va is a Verilog-A macromodel of the bias and core together, compiled by OpenVAF into build/model/furrow_amp.osdi by `make` and loaded through the configuration's [spice] osdi. It holds gm1 into ro1 and C1 at n1, gm6 into ro2 and C2 at the output, C_c in series with R_z between them, the input capacitance and an input-referred noise source with white and 1/f parts, with smooth limits on the stage currents and the output swing. The model bench measures every parameter at the corner it runs, from admittances of the core at 10 Hz and 1 MHz with the other nodes held at AC ground, .noise at 10 Hz, 1 kHz and 100 kHz, an overdriven operating point and a DC sweep of the output swing (model/extraction.py, tested on an ideal stand-in in tests/test_model.py). Its closed-loop bandwidth at gain 10 is 1.4 to 1.9 % under the transistors' at every corner.
 
 ## Layout
 
 ![furrow_core layout](doc/furrow_core_layout.png)
 
-furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 357 um by 123 um. From left to right it holds the input spines, stage 1, the n1 and bias spines with R_z beneath them, stage 2, the output spine and C_c.
+furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 377 um by 143 um. From left to right it holds the input spines, stage 1, the n1 and bias spines with R_z beneath them, stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, the input chopper, the output chopper, the mirror, the pair and the tail. The choppers' phase lines p1 and p2 leave by their own two spines to the right of the choppers, so that they cross no input, g or n1 wire, and each chopper row's tie strap lies as a grounded shield between its switches and the row above.
 
 | Device | Drawn as |
 | --- | --- |
+| CH1 (input chopper) | four switches of 54 um by 0.45 um in one row by the input spines, below the mirror |
+| CH2 (output chopper) | four switches of 18 um by 0.45 um in one row between CH1 and the mirror |
 | M1, M2 (pair) | 8 units a side of 100 um by 2 um in four rows, ABBA and BAAB in alternate rows, with a shorted dummy at each row end, in their own n-well on tail |
-| M3, M4 (mirror) | 5 units a side of 24 um by 4 um, interdigitated in one row |
+| M3, M4 (mirror) | 4 units a side of 30 um by 4.5 um in one row, ABBAABBA, with a shorted dummy at each end |
 | M5 (tail) | 12 bias units of 72 um by 1 um in one row, on the vdd1 well |
-| M7 (output source) | 36 bias units of 72 um by 1 um in four rows, on the vdd2 well |
+| M7 (output source) | 40 bias units of 72 um by 1 um in four rows, on the vdd2 well |
 | M6 (common source) | 6 units of 80 um by 1.25 um in one row below M7, next to R_z |
 | C_c | two cmim of 60 um by 60 um, their bottom plates abutted |
 | R_z | one rppd strip of 4 um by 10 um under the n1 spines |
 
-The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each input to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
+The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
 
 ## Use
 
-The project needs `signoff`, the sign-off command that judges the design, together with ngspice, OpenVAF, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml and signoff/furrow_amp.toml both end in SIGNOFF PASS. The stretch row noise_1k, which gates nothing, is missed and stays listed in signoff/pending with its best figure.
+The project needs `signoff`, the sign-off command that judges the design, together with ngspice, OpenVAF, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. These come with the machine image, since no package registry serves them. Only a run whose last line is SIGNOFF PASS is signed off. Today signoff/furrow_core.toml ends in SIGNOFF PASS, and signoff/furrow_amp.toml in SIGNOFF OPEN. Every row of both is met, and the one open item is the planted fault mirror_diode_kept, which no row catches and which stays listed in signoff/pending as a miss.
 
 Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS and the compiled model, runs the project's own tests in tests/, where each bench deck and the model's extraction run on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
 
-A whole CI run on a clean clone of commit 9fe5e56 took 6 min 5 s on 8 cores. The spec check of furrow_amp took 256 s of it, for about 350 simulations of the extracted core, 300 of them mismatch samples for offset_sigma and gain_error_mismatch, and the model bench at the five corners. Its faults took 86 s, most of it the C_c fault, which rebuilds and extracts the core before it runs the model bench. The project's own tests take about a second.
+A whole CI run on a clean clone of commit 2b5e260 took 15 min 17 s on 8 cores, over the 15 minutes that we hold it to. The spec check of furrow_amp took 770 s of it, for about 410 simulations of the extracted core: 300 mismatch samples for offset_sigma and gain_error_mismatch, 30 chopper-mode transients for chop_offset_sigma and chop_ripple, ten chop_swing transients, and the model bench at the five corners. The transients with the clock running take about 45 % of its CPU time. Its faults took 102 s, and signoff/furrow_core.toml about 50 s. The project's own tests take about six seconds. The same work varies by about 5 % from run to run on this machine, and doc/failures.rst (CI at its time limit) gives the earlier runs and what was cut.
 
 ## Planted faults
 
@@ -101,9 +130,11 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 | Fault | Configuration | What it plants | Caught by |
 | --- | --- | --- | --- |
-| startup_dead | furrow_amp | the start-up injection's gate wired to vss, so it never conducts | startup, at every corner. The bias stays dead for the whole 20 us at four corners and starts from leakage after 11.1 us at ff_hot |
+| startup_dead | furrow_amp | the start-up injection's gate wired to vss, so it never conducts | startup, at every corner. The bias stays dead for the whole 20 us at tt, ss_cold, ss_hot and ff_cold, and leakage starts it only after 12.6 us at ff_hot |
 | pair_unit_swapped | furrow_core | one unit of M1 drawn as M2 in every second row of the pair's centroid | lvs, which finds M1 at 600 um and M2 at 1000 um against 800 um each |
 | cc_unit_oversized | furrow_amp | the C_c units sized for 1.0 fF/um2 in place of the cmim's 1.5 fF/um2, 74 um square instead of 60 um, in the layout and the schematic alike | model_bandwidth, which falls to 1.09 MHz at ss_hot and under 1.5 MHz at three corners |
+| mirror_outside_chopper | furrow_amp | the mirror wired as in the continuous stage (M3 a diode on g, M4's drain on n1), so that CH2 swaps only the pair's drains and the mirror's flicker noise is not chopped, in the layout and the schematic alike | chop_noise_1k, which rises to 31.0 nV/rtHz at ss_hot and over 12 nV/rtHz at every corner |
+| mirror_diode_kept | furrow_amp | M3's gate left on its own drain, as in the continuous stage, in the layout and the schematic alike | not caught by chop_phase_margin, a listed miss in signoff/pending. Phase 2 keeps 80 deg of margin at ff_cold, because the first stage's gain falls only to about 3 and the loop still crosses unity near 10 MHz (doc/failures.rst) |
 
 ## Sweeps outside CI
 
@@ -111,11 +142,13 @@ These make targets run sweeps and records that are too long or too wide for CI, 
 
 | Target | What it runs | Result |
 | --- | --- | --- |
-| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply and swing at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), on the extracted core | Every binding row holds. The stretch row noise_1k is missed at ss_bcs_hot (41.3 nV/rtHz) |
-| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, on the extracted core | The bias starts in every case. The currents settle within 0.92 us of the start of a 0.1 us ramp, 0.07 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
-| `make supply_corners` | supply at the five corners, on the extracted core, since the supply_current row binds at tt alone | 0.95 mA at ss_cold to 1.76 mA at ff_hot, 1.25 mA at tt |
-| `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.86 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.88 on the transistors). THD 0.0008 % on the model and 0.0013 % on the transistors at tt. gm6 R_z within 4.68 to 5.14 over the corners |
-| `make noise_breakdown` | .noise with each device's contribution at ss_hot, 1 kHz and 100 kHz, on the schematic so that the devices keep their names | At 1 kHz the mirror gives two thirds of the noise power and the pair a third. At 100 kHz the pair gives 45 %, the mirror 33 % and R_g 20 % |
+| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch and chop_noise at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode rows of those benches beside the continuous ones, on the extracted core | Every binding row and every chopper-mode row holds. noise_1k is 38.8 nV/rtHz at ss_bcs_hot, phase_margin 58.6 deg at ss_bcs_cold in both phases, chop_noise_1k 8.40 nV/rtHz at ff_wcs_hot and chop_noise_10 10.8 nV/rtHz at ss_bcs_hot |
+| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on the extracted core | The bias starts in every case. The currents settle within 0.95 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
+| `make supply_corners` | supply in both modes at the five corners, on the extracted core, since the supply rows bind at tt alone | 1.03 mA at ss_cold to 1.90 mA at ff_hot, 1.36 mA at tt, and 2 to 3 uA more in chopper mode |
+| `make chop_noise` | the chop_noise bench at the five corners, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | 7.0 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 100 nV/rtHz in continuous mode |
+| `make continuous_clock` | continuous mode with the clock stopped and then running at 500 kHz, at the five corners, on the extracted core | The output moves by at most 0.0004 uV once the clock runs, at every corner |
+| `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.78 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.80 on the transistors), continuous mode. THD 0.0006 % on the model and 0.0013 % on the transistors at tt. gm6 R_z within 4.98 to 5.48 over the corners |
+| `make noise_breakdown` | .noise with each device's contribution at ss_hot, 1 kHz and 100 kHz, on the schematic so that the devices keep their names, in continuous mode | At 1 kHz the mirror gives 61 % of the noise power and the pair 37 %. At 100 kHz the pair gives 45 %, the mirror 29 % and R_g 20 % |
 
 `make datasheet_plots` draws the datasheet's curves from `signoff sim` runs, and `make layout_picture` draws the core's layout.
 
