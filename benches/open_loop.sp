@@ -18,8 +18,8 @@ RCHOP chop_source chop 1k
 XG vdd 0 clk chop p1 p2 furrow_clockgen
 
 * amplifier with its load
-XB vdd 0 vbp furrow_bias
-XC vdd vdd 0 vbp inp inn out p1 p2 furrow_core
+XB vdd 0 vbp vcn vcp furrow_bias
+XC vdd vdd 0 vbp vcn vcp inp inn out p1 p2 furrow_core
 CL out 0 10p
 
 * search for the operating point from the output's own level

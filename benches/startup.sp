@@ -28,9 +28,9 @@ RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
 
 * blocks as separate instances with the load
-XB vddb 0 vbp furrow_bias
+XB vddb 0 vbp vcn vcp furrow_bias
 XG vdd 0 clk chop p1 p2 furrow_clockgen
-XC vdd1 vdd2 0 vbp inp fb out p1 p2 furrow_core
+XC vdd1 vdd2 0 vbp vcn vcp inp fb out p1 p2 furrow_core
 XF out fb ref 0 furrow_feedback
 CL out 0 10p
 

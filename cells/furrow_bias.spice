@@ -1,5 +1,5 @@
 * furrow_bias: constant-gm bias, K = 4, rppd R_bias, with start-up
-.subckt furrow_bias vdd vss vbp
+.subckt furrow_bias vdd vss vbp vcn vcp
 * PMOS mirror: one amplifier unit each, 25 uA at tt
 Xpmos_diode vbp vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; gives vbp
 Xpmos_mirror vn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; feeds the NMOS diode
@@ -14,6 +14,11 @@ Xstart_pullup start vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 ; always on, abou
 Xstart_sense start vn vss vss sg13_hv_nmos w=80u l=4u ng=16 ; copies the loop current
 Xstart_inject vbp start vss vss sg13_hv_nmos w=1u l=4u ng=1 ; weak, limits power-up overshoot
 Xwire vbp vss cparasitic c=50f ; estimated wire load
+
+* cascode bias, one branch for both gates
+Xcascode_source vcn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; one amplifier unit, 25 uA at tt
+Xcascode_diode vcn vcn vcp vss sg13_hv_nmos w=6.67u l=0.45u ng=1 ; a sixth of M3c, so the mirror's drains sit at vcp
+Xcascode_resistor vcp vss vss rppd w=1u l=54u ; 14 kohm, vcp near 0.35 V
 
 * start of the operating-point search
 * The loop has a second, dead state at zero current, and the search from zero takes gmin stepping

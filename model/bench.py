@@ -35,9 +35,9 @@ VDD1 vdd1 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VCM cm 0 1.0
 VIN inp cm dc 0 ac 0
-XB vddb 0 vbp furrow_bias
+XB vddb 0 vbp vcn vcp furrow_bias
 XG vddb 0 clk chop p1 p2 furrow_clockgen
-XC vdd1 vdd2 0 vbp inp inn out p1 p2 furrow_core
+XC vdd1 vdd2 0 vbp vcn vcp inp inn out p1 p2 furrow_core
 LF out inn 1G
 CF inn cm 1
 """
@@ -131,9 +131,9 @@ VDD2 vdd2 0 {{vdd}}
 VCM inn 0 1.0
 VIN inp inn 0
 {mode_pins}
-XB vddb 0 vbp furrow_bias
+XB vddb 0 vbp vcn vcp furrow_bias
 XG vddb 0 clk chop p1 p2 furrow_clockgen
-XC vdd1 vdd2 0 vbp inp inn out p1 p2 furrow_core
+XC vdd1 vdd2 0 vbp vcn vcp inp inn out p1 p2 furrow_core
 VOUT out 0 {{vdd/2}}
 
 .control

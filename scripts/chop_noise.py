@@ -28,7 +28,7 @@ WHITE_FROM = 10e3
 # A device is inside the choppers when a terminal is on stage 1's left or right node.
 STAGE1 = "furrow_stage1"
 CORE = "furrow_core"
-CHOPPED_NODES = ("left", "right")
+CHOPPED_NODES = ("left", "right", "pair_left", "pair_right", "mirror_left", "mirror_right")
 
 # An instance of a subcircuit that the netlist does not hold is a kit device, unless it is ours.
 OWN_CELLS = "furrow_"

@@ -9,7 +9,7 @@ XS2A a s2 yb vss sg13_hv_nmos w={w} l={l} ng={ng}
 XS2B b s2 ya vss sg13_hv_nmos w={w} l={l} ng={ng}
 .ends furrow_chopper
 
-.subckt furrow_stage1 vdd vss vbp inp inn n1 p1 p2
+.subckt furrow_stage1 vdd vss vbp vcn vcp inp inn n1 p1 p2
 XM5 tail vbp vdd vdd sg13_hv_pmos w=864u l=1u ng=96
 XCH1 inp inn gate_right gate_left p1 p2 vss furrow_chopper w=64u l=0.45u ng=8
 XM1 left gate_left tail tail sg13_hv_pmos w=800u l=2u ng=80
@@ -20,14 +20,14 @@ XM4 right g vss vss sg13_hv_nmos w = 120u l = 4.5u ng = 8
 XCH2 left right g n1 p1 p2 vss furrow_chopper w=20u l=0.45u ng=2
 .ends furrow_stage1
 
-.subckt furrow_core vdd1 vdd2 vss vbp inp inn out p1 p2
-X1 vdd1 vss vbp inp inn n1 p1 p2 furrow_stage1
+.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2
+X1 vdd1 vss vbp vcn vcp inp inn n1 p1 p2 furrow_stage1
 XM6 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
 XRZ zero n1 vss rppd w=4u l=10u
 .ends furrow_core
 
 .subckt furrow_amp vdd vss inp ref out clk chop
-X2 vdd vdd vss vbp inp fb out p1 p2 furrow_core
+X2 vdd vdd vss vbp vcn vcp inp fb out p1 p2 furrow_core
 RF out fb 9k
 RG fb ref 1k
 XW1 fb vss cparasitic c=50f
