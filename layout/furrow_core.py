@@ -10,7 +10,9 @@ import sg13g2_pycell_lib  # noqa: E402, F401 (registers the library SG13_dev)
 # Schematic sizes: total w and l in um and total fingers, drawn as equal units of an even finger count
 M5 = dict(w=864, l=1, ng=96, units=12)
 M1_M2 = dict(w=800, l=2, ng=80, units=8)  # each side of the pair
+M1C_M2C = dict(w=80, l=0.45, ng=8, units=2)  # each pair cascode
 M3_M4 = dict(w=120, l=4.5, ng=8, units=4)  # each side of the mirror
+M3C_M4C = dict(w=40, l=0.45, ng=4, units=2)  # each mirror cascode
 CH1 = dict(w=54, l=0.45, ng=6, units=1)  # each switch of the input chopper
 CH2 = dict(w=18, l=0.45, ng=4, units=1)  # each switch of the output chopper
 M7 = dict(w=2880, l=1, ng=320, units=40)
@@ -19,6 +21,9 @@ CC = dict(w=60, l=60)  # each of two
 RZ = dict(w=4, l=10)
 
 PAIR_ROWS = 4
+M1C_M2C_ROWS = 1
+MIRROR_ROWS = 1
+M3C_M4C_ROWS = 1
 M7_ROWS = 4
 GAP = 1.0  # between units in a row
 BAND = 0.6  # strap height
@@ -201,14 +206,24 @@ def label(net, box):
     top.shapes(LABEL).insert(pya.DText(net, pya.DTrans(box.center().x, box.center().y)))
 
 
-# Floorplan, left to right: input spines, stage 1, n1 and bias spines with R_z below, stage 2,
-# output spine, C_c. Stage 1 holds, bottom up, the input chopper, the output chopper, the mirror,
-# the pair and the tail. The choppers' phase lines leave by their own spines to the right of the
-# choppers, so that they cross no input, g or n1 wire.
+def interleaved(size, rows):
+    """Rows of A and B units in pairs AB and BA, each row begun on the other side, a dummy at each end."""
+    per_row = size["units"] // rows
+    assert per_row * rows == size["units"], f"{size} does not fill {rows} equal rows"
+    pairs = [("AB", "BA"), ("BA", "AB")]
+    return ["D" + "".join(pairs[i % 2][k % 2] for k in range(per_row)) + "D" for i in range(rows)]
+
+
+# Floorplan, left to right: input spines, stage 1, the inner, bias and n1 spines with R_z below,
+# stage 2, output spine, C_c. Stage 1 holds, bottom up, the input chopper, a free row for its dummy
+# switches, the output chopper, the mirror and its cascodes, the pair's cascodes and the pair in the
+# pair's well, and the tail. The choppers' phase lines leave by their own spines to the right of the
+# choppers, so that they cross no input, g or n1 wire, and vcn and vcp by spines right of stage 1.
 assert M1_M2["units"] % 8 == 0, "the pair's common centroid takes units in multiples of 8"
 pair_units = ["D" + ("ABBA" if i % 2 == 0 else "BAAB") * (M1_M2["units"] // 8) + "D" for i in range(PAIR_ROWS)]
-assert M3_M4["units"] % 4 == 0, "the mirror's common centroid takes units in multiples of 4"
-mirror_units = "D" + "ABBA" * (M3_M4["units"] // 2) + "D"
+pair_cascode_units = interleaved(M1C_M2C, M1C_M2C_ROWS)
+mirror_units = interleaved(M3_M4, MIRROR_ROWS)
+mirror_cascode_units = interleaved(M3C_M4C, M3C_M4C_ROWS)
 assert M7["units"] % M7_ROWS == 0, f"M7's units do not fill {M7_ROWS} equal rows"
 m7_per_row = M7["units"] // M7_ROWS
 input_spines = {net: 1.0 + 2 * i for i, net in enumerate(
@@ -216,15 +231,19 @@ input_spines = {net: 1.0 + 2 * i for i, net in enumerate(
 stage1_x = max(input_spines.values()) + 3.0
 stage1_end = stage1_x + max(row_width("pmosHV", M5, M5["units"]),
                             row_width("pmosHV", M1_M2, len(pair_units[0])),
-                            row_width("nmosHV", M3_M4, len(mirror_units)))
-stage2_x = stage1_end + 17.5
+                            row_width("pmosHV", M1C_M2C, len(pair_cascode_units[0])),
+                            row_width("nmosHV", M3_M4, len(mirror_units[0])),
+                            row_width("nmosHV", M3C_M4C, len(mirror_cascode_units[0])))
+stage1_spines = {net: stage1_end + 1.5 + 2 * i for i, net in enumerate(
+    ["pair_left", "pair_right", "mirror_left", "mirror_right", "vcp", "vcn", "n1", "vbp", "vss"])}
+stage2_x = stage1_spines["vss"] + 12.0
 stage2_end = stage2_x + max(row_width("pmosHV", M7, m7_per_row), row_width("nmosHV", M6, M6["units"]))
-stage1_spines = {net: stage1_end + 1.5 + 2 * i for i, net in enumerate(["n1", "vbp", "vss"])}
 stage2_spines = {net: stage2_x - 8.0 + 2 * i for i, net in enumerate(["n1", "vbp", "vss", "vdd2"])}
 phase_x = stage1_x + max(row_width("nmosHV", CH1, 4), row_width("nmosHV", CH2, 4)) + 6.0
 phase_spines = {"p1": phase_x, "p2": phase_x + 2.0}
-phase_ends = {net: x + SPINE + 0.5 for net, x in phase_spines.items()}
-stage1_reach = (0.5, stage1_end + 7.5, set(input_spines), phase_ends)
+strap_ends = {net: x + SPINE + 0.5 for net, x in {**phase_spines, **stage1_spines}.items()
+              if net not in ("n1", "vbp", "vss")}
+stage1_reach = (0.5, stage1_spines["vss"] + 2.0, set(input_spines), strap_ends)
 stage2_reach = (stage2_x - 9.0, stage2_end + 4.8, set(stage2_spines), {})
 out_spine = stage2_end + 1.8
 
@@ -240,15 +259,29 @@ rows_bottom = rz_top + 3.0
 input_chopper_nets = {"A": ("p1", "gate_right", "inp"), "B": ("p1", "gate_left", "inn"),
                       "C": ("p2", "gate_left", "inp"), "D": ("p2", "gate_right", "inn")}
 input_chopper = stack("nmosHV", CH1, stage1_x, rows_bottom, ["ABCD"], input_chopper_nets, "vss", stage1_reach)
+
+# The row above CH1 is kept free for its dummy switches, which reach the same spines.
+dummy_row = pya.DBox(stage1_x, input_chopper.top + 0.6, input_chopper.right,
+                     input_chopper.top + 0.6 + input_chopper.height())
 output_chopper_nets = {"A": ("p1", "g", "left"), "B": ("p1", "n1", "right"),
                        "C": ("p2", "n1", "left"), "D": ("p2", "g", "right")}
-output_chopper = stack("nmosHV", CH2, stage1_x, input_chopper.top + 0.6, ["ABCD"], output_chopper_nets, "vss",
+output_chopper = stack("nmosHV", CH2, stage1_x, dummy_row.top + 0.6, ["ABCD"], output_chopper_nets, "vss",
                        stage1_reach)
-mirror_nets = {"A": ("g", "left", "vss"), "B": ("g", "right", "vss"), "D": ("vss",) * 3}
-mirror = stack("nmosHV", M3_M4, stage1_x, output_chopper.top + 0.6, [mirror_units], mirror_nets, "vss",
+
+# The cascodes' sources take the strips that the row calls drains, the inner ones, which keep
+# the capacitance at the pair's and the mirror's drains small.
+mirror_nets = {"A": ("g", "mirror_left", "vss"), "B": ("g", "mirror_right", "vss"), "D": ("vss",) * 3}
+mirror = stack("nmosHV", M3_M4, stage1_x, output_chopper.top + 0.6, mirror_units, mirror_nets, "vss",
                stage1_reach)
-pair_nets = {"A": ("gate_left", "left", "tail"), "B": ("gate_right", "right", "tail"), "D": ("tail",) * 3}
-pair = stack("pmosHV", M1_M2, stage1_x, mirror.top + WELL_GAP, pair_units, pair_nets, "tail", stage1_reach)
+mirror_cascode_nets = {"A": ("vcn", "mirror_left", "left"), "B": ("vcn", "mirror_right", "right"),
+                       "D": ("vss",) * 3}
+mirror_cascode = stack("nmosHV", M3C_M4C, stage1_x, mirror.top + 0.6, mirror_cascode_units, mirror_cascode_nets,
+                       "vss", stage1_reach)
+pair_cascode_nets = {"A": ("vcp", "pair_left", "left"), "B": ("vcp", "pair_right", "right"), "D": ("tail",) * 3}
+pair_cascode = stack("pmosHV", M1C_M2C, stage1_x, mirror_cascode.top + WELL_GAP, pair_cascode_units,
+                     pair_cascode_nets, "tail", stage1_reach)
+pair_nets = {"A": ("gate_left", "pair_left", "tail"), "B": ("gate_right", "pair_right", "tail"), "D": ("tail",) * 3}
+pair = stack("pmosHV", M1_M2, stage1_x, pair_cascode.top + 0.6, pair_units, pair_nets, "tail", stage1_reach)
 tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {"T": ("vbp", "tail", "vdd1")},
              "vdd1", stage1_reach)
 
@@ -256,8 +289,8 @@ tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {
 m6 = stack("nmosHV", M6, stage2_x, rows_bottom, ["S" * M6["units"]], {"S": ("n1", "out", "vss")}, "vss", stage2_reach)
 m7 = stack("pmosHV", M7, stage2_x, m6.top + WELL_GAP, ["P" * m7_per_row] * M7_ROWS, {"P": ("vbp", "out", "vdd2")},
            "vdd2", stage2_reach)
-for area, nwell in [(input_chopper + output_chopper + mirror, False), (pair, True), (tail, True), (m6, False),
-                    (m7, True)]:
+for area, nwell in [(input_chopper + output_chopper + mirror + mirror_cascode, False), (pair_cascode + pair, True),
+                    (tail, True), (m6, False), (m7, True)]:
     well(area, nwell)
 
 # R_z heads: n1 up to the spine, zero up to Metal5
@@ -286,6 +319,10 @@ vbp_bridge = (m7.top - 2.0, m7.top - 1.0)
 out_tab = (m6.top + 2.0, m6.top + 12.0)
 for net, x in {**input_spines, **phase_spines}.items():
     spine(net, x)
+for net in ("pair_left", "pair_right", "mirror_left", "mirror_right"):
+    spine(net, stage1_spines[net])
+for net in ("vcp", "vcn"):
+    spine(net, stage1_spines[net], 0.0)
 spine("n1", stage1_spines["n1"], *n1_bridge)
 spine("vbp", stage1_spines["vbp"], *vbp_bridge)
 spine("vss", stage1_spines["vss"], *vss_bridge)
@@ -304,7 +341,7 @@ wire("out", 6, out_spine, out_tab[0], top_plates[0].left + 2.0, out_tab[1])
 
 # ports
 for net, box in wires[3]:
-    if net in ("vdd1", "vdd2", "vss", "vbp", "inp", "inn", "out", "p1", "p2"):
+    if net in ("vdd1", "vdd2", "vss", "vbp", "vcn", "vcp", "inp", "inn", "out", "p1", "p2"):
         label(net, box)
 
 os.makedirs("build/gds", exist_ok=True)
