@@ -130,7 +130,8 @@ def row(kind, size, x, bottom, units, tie, reach):
 
     Straps run on Metal2 across the row and on to the spines, at reach[0] for the nets in reach[2]
     and at reach[1] for the others, or at reach[3][net] where it names one: source and drain over
-    the active, gates below, the tie above.
+    the active, gates below, the tie above. The sources' straps lie between the drains' straps, so
+    that no two drains of a row run side by side.
     """
     device = unit(kind, size)
     active = extent(device, ACTIV)
@@ -139,7 +140,9 @@ def row(kind, size, x, bottom, units, tie, reach):
     finger, pitch = active.height(), active.width() + GAP
     end = x + len(units) * pitch - GAP
     dummy = [len(set(nets)) == 1 for nets in units]
-    channel_nets = list(dict.fromkeys([u[2] for u in units] + [u[1] for u, d in zip(units, dummy) if not d]))
+    sources = list(dict.fromkeys(u[2] for u in units))
+    drains = [net for net in dict.fromkeys(u[1] for u, d in zip(units, dummy) if not d) if net not in sources]
+    channel_nets = drains[:len(drains) // 2] + sources + drains[len(drains) // 2:]
     gate_nets = list(dict.fromkeys(u[0] for u, d in zip(units, dummy) if not d))
     band = {net: round(finger * (i + 0.5) / len(channel_nets) / 0.005) * 0.005 for i, net in enumerate(channel_nets)}
     y = bottom + 1.5 + 2.5 * (len(gate_nets) - 1)
@@ -163,22 +166,26 @@ def row(kind, size, x, bottom, units, tie, reach):
             for strip in strips:
                 wire(gate, 1, ux + strip.left, y - 0.30, ux + strip.right, y)
 
-    # straps
-    def strap(net, y1, y2):
+    # straps, each from its spine to the farthest unit that it serves
+    def strap(net, y1, y2, served):
+        first = x + min(served) * pitch
+        last = x + max(served) * pitch + active.width()
         left = net in reach[2]
-        wire(net, 2, reach[0] if left else x, y1, end if left else reach[3].get(net, reach[1]), y2)
+        wire(net, 2, reach[0] if left else first, y1, last if left else reach[3].get(net, reach[1]), y2)
 
     for net in channel_nets:
-        strap(net, y + band[net] - BAND / 2, y + band[net] + BAND / 2)
+        served = [i for i, u in enumerate(units) if net in u[1:]]
+        strap(net, y + band[net] - BAND / 2, y + band[net] + BAND / 2, served)
     for j, net in enumerate(gate_nets):
-        strap(net, y - 1.5 - 2.5 * j, y - 0.9 - 2.5 * j)
+        served = [i for i, u in enumerate(units) if u[0] == net]
+        strap(net, y - 1.5 - 2.5 * j, y - 0.9 - 2.5 * j, served)
 
     # tie
     tie_y = y + finger + 1.2
     tap = pcell("ntap1" if kind == "pmosHV" else "ptap1", w=f"{round(end - x, 3):g}u", l="1u")
     trans = place(tap, x, tie_y)
     wires[1] += [(tie, box) for box in boxes(tap, METAL[1], trans)]
-    strap(tie, tie_y, tie_y + 1.0)
+    strap(tie, tie_y, tie_y + 1.0, range(len(units)))
 
     if kind == "pmosHV":
         rect(PSD, pya.DBox(x - 0.18, y - 0.9, end + 0.18, y + finger + 0.4))
