@@ -26,7 +26,7 @@ MIRROR_ROWS = 1
 M3C_M4C_ROWS = 1
 M7_ROWS = 4
 GAP = 1.0  # between units in a row
-BAND = 0.6  # strap height
+BAND = 0.4  # strap height
 SPINE = 1.0  # spine width, on a 2 um pitch
 WELL_GAP = 5.0  # between blocks of different wells
 
@@ -242,7 +242,7 @@ stage1_end = stage1_x + max(row_width("pmosHV", M5, M5["units"]),
                             row_width("nmosHV", M3_M4, len(mirror_units[0])),
                             row_width("nmosHV", M3C_M4C, len(mirror_cascode_units[0])))
 stage1_spines = {net: stage1_end + 1.5 + 2 * i for i, net in enumerate(
-    ["pair_left", "pair_right", "mirror_left", "mirror_right", "vcp", "vcn", "n1", "vbp", "vss"])}
+    ["pair_left", "mirror_left", "pair_right", "mirror_right", "vcp", "vcn", "n1", "vbp", "vss"])}
 stage2_x = stage1_spines["vss"] + 12.0
 stage2_end = stage2_x + max(row_width("pmosHV", M7, m7_per_row), row_width("nmosHV", M6, M6["units"]))
 stage2_spines = {net: stage2_x - 8.0 + 2 * i for i, net in enumerate(["n1", "vbp", "vss", "vdd2"])}
