@@ -94,3 +94,13 @@ Two changes brought it down without touching a bench's figures. ngspice's operat
 Two other cuts were tried and left out. On the offset bench, nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
 
 Two more cuts followed, each giving the same figures: the swing bench's triangle now runs with a 100 ns step limit in place of 20 ns, and closed_loop starts its operating-point search at its sweep's first point. Clean runs took 15 min 26 s with noopiter alone, 15 min 47 s with the model bench's change as well, and 15 min 17 s with all four at 2b5e260. A run of the same code at 5b55ec9 took 16 min 38 s with the same figures, so the same work varies by up to about 10 % from run to run on this machine. CI therefore still stands over its limit. What would cut it for good is the count of devices that ngspice evaluates. Magic extracts every finger as a device of its own, 764 in the core against 17 devices when the parallel fingers are joined, and one run of chop_offset on a netlist joined that way took 3.7 s against 42 s. That changes the netlist that the core is signed off on, and how its mismatch is drawn, so it is left for a review of its own.
+
+Drawn core without the cascodes
+-------------------------------
+
+When stage 1 took its cascodes in the schematic, the drawn core still had the pair's and the mirror's drains on left and right and no vcn or vcp, so ``signoff extract signoff/furrow_core.toml furrow_core`` failed at once on the two ports with no label. We drew M1C and M2C in the pair's n-well below the pair, M3C and M4C in a row above the mirror, and gave pair_left, pair_right, mirror_left, mirror_right, vcp and vcn spines of their own to the right of stage 1. LVS then matched and DRC found no error.
+
+Phase margin of the first core with cascodes
+--------------------------------------------
+
+The first core drawn with the cascodes read 55.7 to 55.8 deg at ff_cold in both phases and both vcm (``signoff sim signoff/furrow_amp.toml unity_loop --corner ff_cold``, extracted core), under the 56 deg we hold there, against 58.5 to 58.6 deg on the schematic. We removed the extracted capacitors net by net from one run of that deck. The pair's drains cost the most, 1.0 deg, with 146 fF of wiring each. Most of it came from Metal2 straps that ran the whole width of each pair row and of the cascode row over the tail's well, and 22 fF lay between the two drains' straps, which ran side by side in every row. We made each strap end at the farthest unit that it serves, set each row's source strap between its two drain straps, narrowed the straps from 0.6 to 0.4 um and set the two drains' spines apart. The pair's drains now carry 121 fF of wiring each, and the extracted core reads 56.06 to 56.23 deg at ff_cold. Moving the cascode row to the right end of the pair only traded the pair's drain wiring for left and right and gained nothing, so the row stays at the left.

@@ -69,7 +69,7 @@ The drawn core is also judged on its own by `signoff run signoff/furrow_core.tom
 | furrow_stage2 | vdd vss vbp n1 out | 1000 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
 | furrow_feedback | out fb ref vss | ten equal rppd units of 0.865 kohm, nine in R_f and one in R_g |
 | furrow_clockgen | vdd vss clk chop p1 p2 | 3.3 V gates that make the break-before-make phases from clk, with p1 held high while chop is low |
-| furrow_core | vdd1 vdd2 vss vbp inp inn out p1 p2 | stage 1 on vdd1 and stage 2 on vdd2, drawn in layout/furrow_core.py |
+| furrow_core | vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2 | stage 1 on vdd1 and stage 2 on vdd2, drawn in layout/furrow_core.py |
 | furrow_amp | vdd vss inp ref out clk chop | bias, clock generator, core and feedback, with inn tied to fb |
 
 The cells are hand-written SPICE in cells/, one block a file, and each device carries the reason for its size. The benches in benches/ are plain ngspice decks. Each drives the input through 1 kohm, loads the output with 10 pF, drives clk and chop through 1 kohm with 2 ns edges, and prints its figures as `name = number`.
@@ -100,21 +100,23 @@ model/furrow_amp.va is a Verilog-A macromodel of the bias and core together, com
 
 ![furrow_core layout](doc/furrow_core_layout.png)
 
-furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 377 um by 143 um. From left to right it holds the input spines, stage 1, the n1 and bias spines with R_z beneath them, stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, the input chopper, the output chopper, the mirror, the pair and the tail. The choppers' phase lines p1 and p2 leave by their own two spines to the right of the choppers, so that they cross no input, g or n1 wire, and each chopper row's tie strap lies as a grounded shield between its switches and the row above.
+furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 389 um by 188 um. From left to right it holds the input spines, stage 1, the spines of the cascodes' sources (pair_left, mirror_left, pair_right, mirror_right), of vcp and vcn and of n1 and the bias, with R_z beneath them, then stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, the input chopper, a free row kept for the input chopper's dummy switches, the output chopper, the mirror and its cascodes, then the pair's cascodes and the pair in the pair's own n-well, and the tail. The choppers' phase lines p1 and p2 leave by their own two spines to the right of the choppers, so that they cross no input, g or n1 wire, and each chopper row's tie strap lies as a grounded shield between its switches and the row above. vcp and vcn run from the cascodes' gate straps down to the core's lower edge on the far side of stage 1, away from p1 and p2.
 
 | Device | Drawn as |
 | --- | --- |
 | CH1 (input chopper) | four switches of 54 um by 0.45 um in one row by the input spines, below the mirror |
 | CH2 (output chopper) | four switches of 18 um by 0.45 um in one row between CH1 and the mirror |
 | M1, M2 (pair) | 8 units a side of 100 um by 2 um in four rows, ABBA and BAAB in alternate rows, with a shorted dummy at each row end, in their own n-well on tail |
+| M1C, M2C (pair cascodes) | 2 units a side of 40 um by 0.45 um in one row, ABBA, with a shorted dummy at each end, below the pair in its n-well on tail |
 | M3, M4 (mirror) | 4 units a side of 30 um by 4.5 um in one row, ABBAABBA, with a shorted dummy at each end |
+| M3C, M4C (mirror cascodes) | 2 units a side of 20 um by 0.45 um in one row above the mirror, ABBA, with a shorted dummy at each end |
 | M5 (tail) | 12 bias units of 72 um by 1 um in one row, on the vdd1 well |
 | M7 (output source) | 40 bias units of 72 um by 1 um in four rows, on the vdd2 well |
 | M6 (common source) | 6 units of 80 um by 1.25 um in one row below M7, next to R_z |
 | C_c | two cmim of 60 um by 60 um, their bottom plates abutted |
 | R_z | one rppd strip of 4 um by 10 um under the n1 spines |
 
-The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
+The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. A size changes in one line of that table, as the total w, l and ng of one side and the units that they split into, each of an even finger count. The rows that the mirror and the cascodes fill are set apart, by MIRROR_ROWS, M1C_M2C_ROWS and M3C_M4C_ROWS. The floorplan is computed from the sizes, so a wider mirror or cascode moves the rows and spines beside it out. The cascodes' sources take the inner strips of their units, and every Metal2 strap ends at the farthest unit that it serves, which keeps the capacitance at the pair's and the mirror's drains small. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
 
 ## Use
 
