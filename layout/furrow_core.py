@@ -27,6 +27,7 @@ M3C_M4C_ROWS = 1
 M7_ROWS = 4
 GAP = 1.0  # between units in a row
 BAND = 0.4  # strap height
+STEM = 2.0  # gate stem width
 SPINE = 1.0  # spine width, on a 2 um pitch
 WELL_GAP = 5.0  # between blocks of different wells
 
@@ -161,10 +162,16 @@ def row(kind, size, x, bottom, units, tie, reach):
         poly = pya.DBox(ux + gates[0].left, y - 0.70, ux + gates[-1].right, y - 0.18)
         rect(POLY, poly)
         cuts(1, poly)
-        wire(gate, 1, ux, bottom, ux + active.width(), y - 0.30)
+        wire(gate, 1, ux, y - 0.70, ux + active.width(), y - 0.30)
         if dummy[i]:
             for strip in strips:
                 wire(gate, 1, ux + strip.left, y - 0.30, ux + strip.right, y)
+        else:
+            # The stem down to the gate's own strap is narrow, so that it couples little to the
+            # other gate straps that it crosses and to the well.
+            j = gate_nets.index(gate)
+            cx = ux + active.width() / 2
+            wire(gate, 1, cx - STEM / 2, y - 1.5 - 2.5 * j, cx + STEM / 2, y - 0.70)
 
     # straps, each from its spine to the farthest unit that it serves
     def strap(net, y1, y2, served):
