@@ -103,4 +103,4 @@ When stage 1 took its cascodes in the schematic, the drawn core still had the pa
 Phase margin of the first core with cascodes
 --------------------------------------------
 
-The first core drawn with the cascodes read 55.7 to 55.8 deg at ff_cold in both phases and both vcm (``signoff sim signoff/furrow_amp.toml unity_loop --corner ff_cold``, extracted core), under the 56 deg we hold there, against 58.5 to 58.6 deg on the schematic. We removed the extracted capacitors net by net from one run of that deck. The pair's drains cost the most, 1.0 deg, with 146 fF of wiring each. Of that, 65 fF went to the tail, we think mostly from Metal2 straps that ran the whole width of each pair row and of the cascode row over the tail's well, 38 fF to the pair's own gate, which runs beside every drain strip, and 22 fF to the other drain, whose strap ran beside it in every row. We made each strap end at the farthest unit that it serves, set each row's source strap between its two drain straps, narrowed the straps from 0.6 to 0.4 um and set the two drains' spines apart. The pair's drains now carry 121 fF of wiring each, and the extracted core read 56.06 to 56.23 deg at ff_cold. The pair's gates then held 48 fF between them, much of it where each gate strap crossed the other gate's Metal1, which filled the whole unit width below every unit. We cut that Metal1 to a bar over the gate contacts and a 2 um stem down to the unit's own strap. The gates now hold 27 fF between them, and the extracted core reads 56.24 to 56.41 deg at ff_cold. Moving the cascode row to the right end of the pair only traded the pair's drain wiring for left and right and gained nothing, so the row stays at the left.
+The first core drawn with the cascodes read 55.7 to 55.8 deg at ff_cold in both phases and both vcm (``signoff sim signoff/furrow_amp.toml unity_loop --corner ff_cold``, extracted core), under the 56 deg we hold there, against 58.5 to 58.6 deg on the schematic. We removed the extracted capacitors net by net from one run of that deck. The pair's drains cost the most, 1.0 deg, with 146 fF of wiring each. Of that, 65 fF went to the tail, we think mostly from Metal2 straps that ran the whole width of each pair row and of the cascode row over the tail's well, 38 fF to the pair's own gate, which runs beside every drain strip, and 22 fF to the other drain, whose strap ran beside it in every row. We made each strap end at the farthest unit that it serves, set each row's source strap between its two drain straps, narrowed the straps from 0.6 to 0.4 um and set the two drains' spines apart. The pair's drains now carry 121 fF of wiring each, and the extracted core read 56.06 to 56.23 deg at ff_cold. The pair's gates then held 48 fF between them, much of it where each gate strap crossed the other gate's Metal1, which filled the whole unit width below every unit. We cut that Metal1 to a bar over the gate contacts and a 2 um stem down to the unit's own strap, and narrowed the gate straps to 0.4 um too. The gates now hold 27 fF between them, and the extracted core reads 56.27 to 56.44 deg at ff_cold. Moving the cascode row to the right end of the pair only traded the pair's drain wiring for left and right and gained nothing, so the row stays at the left.

@@ -171,7 +171,7 @@ def row(kind, size, x, bottom, units, tie, reach):
             # other gate straps that it crosses and to the well.
             j = gate_nets.index(gate)
             cx = ux + active.width() / 2
-            wire(gate, 1, cx - STEM / 2, y - 1.5 - 2.5 * j, cx + STEM / 2, y - 0.70)
+            wire(gate, 1, cx - STEM / 2, y - 1.2 - BAND / 2 - 2.5 * j, cx + STEM / 2, y - 0.70)
 
     # straps, each from its spine to the farthest unit that it serves
     def strap(net, y1, y2, served):
@@ -185,7 +185,7 @@ def row(kind, size, x, bottom, units, tie, reach):
         strap(net, y + band[net] - BAND / 2, y + band[net] + BAND / 2, served)
     for j, net in enumerate(gate_nets):
         served = [i for i, u in enumerate(units) if u[0] == net]
-        strap(net, y - 1.5 - 2.5 * j, y - 0.9 - 2.5 * j, served)
+        strap(net, y - 1.2 - BAND / 2 - 2.5 * j, y - 1.2 + BAND / 2 - 2.5 * j, served)
 
     # tie
     tie_y = y + finger + 1.2
