@@ -274,7 +274,7 @@ input_chopper_nets = {"A": ("p1", "gate_right", "inp"), "B": ("p1", "gate_left",
                       "C": ("p2", "gate_left", "inp"), "D": ("p2", "gate_right", "inn")}
 input_chopper = stack("nmosHV", CH1, stage1_x, rows_bottom, ["ABCD"], input_chopper_nets, "vss", stage1_reach)
 
-# The row above CH1 is kept free for its dummy switches, which reach the same spines.
+# The row above CH1 is kept free for its dummy switches, so that they can reach the same spines.
 dummy_row = pya.DBox(stage1_x, input_chopper.top + 0.6, input_chopper.right,
                      input_chopper.top + 0.6 + input_chopper.height())
 output_chopper_nets = {"A": ("p1", "g", "left"), "B": ("p1", "n1", "right"),
@@ -336,7 +336,7 @@ for net, x in {**input_spines, **phase_spines}.items():
 for net in ("pair_left", "pair_right", "mirror_left", "mirror_right"):
     spine(net, stage1_spines[net])
 for net in ("vcp", "vcn"):
-    spine(net, stage1_spines[net], 0.0)
+    spine(net, stage1_spines[net], 0.0)  # down to the core's lower edge
 spine("n1", stage1_spines["n1"], *n1_bridge)
 spine("vbp", stage1_spines["vbp"], *vbp_bridge)
 spine("vss", stage1_spines["vss"], *vss_bridge)
