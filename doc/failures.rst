@@ -104,3 +104,8 @@ Phase margin of the first core with cascodes
 --------------------------------------------
 
 The first core drawn with the cascodes read 55.7 to 55.8 deg at ff_cold in both phases and both vcm (``signoff sim signoff/furrow_amp.toml unity_loop --corner ff_cold``, extracted core), under the 56 deg we hold there, against 58.5 to 58.6 deg on the schematic. We removed the extracted capacitors net by net from one run of that deck. The pair's drains cost the most, 1.0 deg, with 146 fF of wiring each. Of that, 65 fF went to the tail, we think mostly from Metal2 straps that ran the whole width of each pair row and of the cascode row over the tail's well, 38 fF to the pair's own gate, which runs beside every drain strip, and 22 fF to the other drain, whose strap ran beside it in every row. We made each strap end at the farthest unit that it serves, set each row's source strap between its two drain straps, narrowed the straps from 0.6 to 0.4 um and set the two drains' spines apart. The pair's drains now carry 121 fF of wiring each, and the extracted core read 56.06 to 56.23 deg at ff_cold. The pair's gates then held 48 fF between them, much of it where each gate strap crossed the other gate's Metal1, which filled the whole unit width below every unit. We cut that Metal1 to a bar over the gate contacts and a 2 um stem down to the unit's own strap, and narrowed the gate straps to 0.4 um too. The gates now hold 27 fF between them, and the extracted core reads 56.27 to 56.44 deg at ff_cold. Moving the cascode row to the right end of the pair only traded the pair's drain wiring for left and right and gained nothing, so the row stays at the left.
+
+Latch-up rule on a cascode of long fingers
+------------------------------------------
+
+We built the core on a copy with the pair's cascode at 80 um in four fingers of 20 um, one of the sizes that the cascodes may take. DRC failed on LU.a, because the bottom of each finger lay 21 um from the row's only tie, above it, where the rule allows 20 um. A row whose fingers are longer than 18 um now takes a second tie below its gate straps, and the script refuses fingers over 36 um. That copy then passed DRC and LVS, and so did one with the mirror at 240 um in fingers of 30 um. The core as drawn has no finger over 15 um and is unchanged.

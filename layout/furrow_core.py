@@ -30,6 +30,7 @@ BAND = 0.4  # strap height
 STEM = 2.0  # gate stem width
 SPINE = 1.0  # spine width, on a 2 um pitch
 WELL_GAP = 5.0  # between blocks of different wells
+TIE_REACH = 18.0  # longest finger that one tie keeps within the 20 um of LU.a
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -146,7 +147,9 @@ def row(kind, size, x, bottom, units, tie, reach):
     channel_nets = drains[:len(drains) // 2] + sources + drains[len(drains) // 2:]
     gate_nets = list(dict.fromkeys(u[0] for u, d in zip(units, dummy) if not d))
     band = {net: round(finger * (i + 0.5) / len(channel_nets) / 0.005) * 0.005 for i, net in enumerate(channel_nets)}
-    y = bottom + 1.5 + 2.5 * (len(gate_nets) - 1)
+    assert finger <= 2 * TIE_REACH, f"{size} has fingers too long for a tie on each side"
+    tie_ys = [bottom] if finger > TIE_REACH else []
+    y = bottom + 2.2 * len(tie_ys) + 1.5 + 2.5 * (len(gate_nets) - 1)
 
     for i, (gate, drain, source) in enumerate(units):
         ux = x + i * pitch
@@ -187,12 +190,13 @@ def row(kind, size, x, bottom, units, tie, reach):
         served = [i for i, u in enumerate(units) if u[0] == net]
         strap(net, y - 1.2 - BAND / 2 - 2.5 * j, y - 1.2 + BAND / 2 - 2.5 * j, served)
 
-    # tie
-    tie_y = y + finger + 1.2
+    # ties, above and, for long fingers, below
+    tie_ys.append(y + finger + 1.2)
     tap = pcell("ntap1" if kind == "pmosHV" else "ptap1", w=f"{round(end - x, 3):g}u", l="1u")
-    trans = place(tap, x, tie_y)
-    wires[1] += [(tie, box) for box in boxes(tap, METAL[1], trans)]
-    strap(tie, tie_y, tie_y + 1.0, range(len(units)))
+    for tie_y in tie_ys:
+        trans = place(tap, x, tie_y)
+        wires[1] += [(tie, box) for box in boxes(tap, METAL[1], trans)]
+        strap(tie, tie_y, tie_y + 1.0, range(len(units)))
 
     if kind == "pmosHV":
         rect(PSD, pya.DBox(x - 0.18, y - 0.9, end + 0.18, y + finger + 0.4))
