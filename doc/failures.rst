@@ -108,4 +108,4 @@ The first core drawn with the cascodes read 55.7 to 55.8 deg at ff_cold in both 
 Latch-up rule on a cascode of long fingers
 ------------------------------------------
 
-We built the core on a copy with the pair's cascode at 80 um in four fingers of 20 um, one of the sizes that the cascodes may take. DRC failed on LU.a, because the bottom of each finger lay 21 um from the row's only tie, above it, where the rule allows 20 um. A row whose fingers are longer than 18 um now takes a second tie below its gate straps, and the script refuses fingers over 36 um. That copy then passed DRC and LVS, and so did one with the mirror at 240 um in fingers of 30 um. The core as drawn has no finger over 15 um and is unchanged.
+We built the core on a copy with the pair's cascode at 80 um in four fingers of 20 um, one of the sizes that the cascodes may take. DRC failed on LU.a, because the bottom of each finger lay 21 um from the row's only tie, above it, where the rule allows 20 um. A row whose fingers are longer than 18 um now takes a second tie below its gate straps, and the script refuses fingers over 36 um. That copy, with the mirror at 240 um in fingers of 30 um as well, then passed DRC and LVS. The core as drawn has no finger over 15 um and is unchanged.
