@@ -14,4 +14,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
 view.zoom_fit()
-view.save_image("doc/furrow_core_layout.png", 1200, 440)
+view.save_image("doc/furrow_core_layout.png", 1200, 580)

@@ -116,7 +116,7 @@ furrow_core is drawn by layout/furrow_core.py, one short KLayout script that pla
 | C_c | two cmim of 60 um by 60 um, their bottom plates abutted |
 | R_z | one rppd strip of 4 um by 10 um under the n1 spines |
 
-The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. A size changes in one line of that table, as the total w, l and ng of one side and the units that they split into, each of an even finger count. The rows that the mirror and the cascodes fill are set apart, by MIRROR_ROWS, M1C_M2C_ROWS and M3C_M4C_ROWS. The floorplan is computed from the sizes, so a wider mirror or cascode moves the rows and spines beside it out. The cascodes' sources take the inner strips of their units, and every Metal2 strap ends at the farthest unit that it serves, which keeps the capacitance at the pair's and the mirror's drains small. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
+The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. A size changes in one line of that table, as the total w, l and ng of one side and the units that they split into, each of an even finger count. The rows that the mirror and the cascodes fill are set apart, by MIRROR_ROWS, M1C_M2C_ROWS and M3C_M4C_ROWS. The floorplan is computed from the sizes, so a wider mirror or cascode moves the rows and spines beside it out, and a row of fingers over 18 um takes a second tie below it, for the latch-up rule LU.a. The cascodes' sources take the inner strips of their units, and every Metal2 strap ends at the farthest unit that it serves, which keeps the capacitance at the pair's and the mirror's drains small. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
 
 ## Use
 
