@@ -1,6 +1,7 @@
 * furrow_clockgen break-before-make gap, continuous-mode levels and supply current
 .include ../cells/furrow_clockgen.spice
 .include ../cells/furrow_chopper.spice
+.include ../cells/furrow_input_chopper.spice
 
 * supply, with the clock generator's own current source
 VDD vdd 0 {vdd}
@@ -17,8 +18,9 @@ VCHOP mode 0 pwl(0 0 5.5u 0 5.502u {vdd} 13.5u {vdd} 13.502u 0)
 RCHOP mode chop 1k
 
 * clock generator loaded with both choppers of the first stage
+* The input chopper's buffers draw from vdd, outside the clock generator's own current.
 XG vdd_clockgen 0 clk chop p1 p2 furrow_clockgen
-XCH1 side side gate_right gate_left p1 p2 0 furrow_chopper w=54u l=0.45u ng=6
+XCH1 side side gate_right gate_left p1 p2 vdd 0 furrow_input_chopper
 XCH2 side side g n1 p1 p2 0 furrow_chopper w=18u l=0.45u ng=4
 
 * switched nodes near 1.0 V, the far sides loaded as the pair's and the mirror's gates

@@ -1,6 +1,6 @@
 * furrow_amp input chopper switch, on-resistance and thermal noise in a static phase
 .include ../cells/furrow_clockgen.spice
-.include ../cells/furrow_chopper.spice
+.include ../cells/furrow_input_chopper.spice
 .param vcm=1.0
 
 * supply and inputs
@@ -16,9 +16,9 @@ RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
 XG vdd 0 clk chop p1 p2 furrow_clockgen
 
-* input chopper with the sizes of XCH1 in furrow_stage1
+* input chopper as XCH1 in furrow_stage1
 * The pair's gates draw no current at DC or at 10 kHz, so we leave them out.
-XCH1 inp inn gate_right gate_left p1 p2 0 furrow_chopper w=54u l=0.45u ng=6
+XCH1 inp inn gate_right gate_left p1 p2 vdd 0 furrow_input_chopper
 
 * test current from inp through the switch to M2's gate
 ITEST 0 gate_right dc 0

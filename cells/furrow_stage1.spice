@@ -1,5 +1,6 @@
 * furrow_amp first stage: PMOS pair with NMOS mirror load, chopped as two half-circuits
 .include furrow_chopper.spice
+.include furrow_input_chopper.spice
 .subckt furrow_stage1 vdd vss vbp vcn vcp inp inn n1 p1 p2
 
 * tail, 12 bias units for 300 uA
@@ -9,7 +10,7 @@ XM5 tail vbp vdd vdd sg13_hv_pmos w=864u l=1u ng=96
 * 54 um gives 85 ohm a switch at ss_hot and vcm = 1.2 V, the kit's series resistance included, so
 * the two in the input path add 1.95 nV/rtHz against 2. Any wider only loads the inputs and injects
 * more charge. Six fingers of 9 um.
-XCH1 inp inn gate_right gate_left p1 p2 vss furrow_chopper w=54u l=0.45u ng=6
+XCH1 inp inn gate_right gate_left p1 p2 vdd vss furrow_input_chopper
 
 * input pair, 150 uA a side
 * W L of 1600 um2 sets both the flicker noise and the offset, L of 2 um keeps ro high.

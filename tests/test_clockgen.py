@@ -9,7 +9,8 @@ import pytest
 from test_benches import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
-STAND_INS = {"furrow_clockgen": "clockgen_phases.spice", "furrow_chopper": "chopper_load.spice"}
+STAND_INS = {"furrow_clockgen": "clockgen_phases.spice", "furrow_chopper": "chopper_load.spice",
+             "furrow_input_chopper": "input_chopper_load.spice"}
 FIGURES = {"gap_ns", "gap_max_ns", "edge_max_ns", "p1_continuous_min_v", "p2_continuous_max_v",
            "idd_ua", "idd_static_na"}
 GAP_FIGURES = {"gap_ns", "gap_max_ns", "edge_max_ns"}
@@ -74,7 +75,7 @@ def test_missing_edge_gives_no_gap(tmp_path):
     assert "idd_ua" in figures
 
 
-@pytest.mark.parametrize("cell", ["furrow_clockgen", "furrow_chopper"])
+@pytest.mark.parametrize("cell", ["furrow_clockgen", "furrow_chopper", "furrow_input_chopper"])
 @pytest.mark.parametrize("broken", ["missing.spice", "garbled.spice"])
 def test_broken_cell_gives_no_figure(tmp_path, cell, broken):
     figures = run_bench("clockgen", {**STAND_INS, cell: broken}, phases(1e-9, 4e-9, 1e-9, 4e-9),
@@ -84,15 +85,17 @@ def test_broken_cell_gives_no_figure(tmp_path, cell, broken):
 
 # the bench's load against the stage
 
-def sizes(path, instance):
-    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == [instance]]
-    assert len(lines) == 1, f"{path.name} has {len(lines)} lines for {instance}"
-    return dict(re.findall(r"(\w+)=(\S+)", lines[0]))
+def instance(path, name):
+    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{path.name} has {len(lines)} lines for {name}"
+    words = lines[0].split()
+    cell = [word for word in words[1:] if "=" not in word][-1]
+    return cell, dict(re.findall(r"(\w+)=(\S+)", lines[0]))
 
 
-@pytest.mark.parametrize("instance", ["XCH1", "XCH2"])
-def test_chopper_sizes_match_stage(instance):
-    bench = sizes(ROOT / "benches" / "clockgen.sp", instance)
-    stage = sizes(ROOT / "cells" / "furrow_stage1.spice", instance)
-    assert set(bench) == {"w", "l", "ng"}
+@pytest.mark.parametrize("name, cell", [("XCH1", "furrow_input_chopper"), ("XCH2", "furrow_chopper")])
+def test_chopper_sizes_match_stage(name, cell):
+    bench = instance(ROOT / "benches" / "clockgen.sp", name)
+    stage = instance(ROOT / "cells" / "furrow_stage1.spice", name)
+    assert bench[0] == cell
     assert bench == stage
