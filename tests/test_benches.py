@@ -285,6 +285,36 @@ def test_chop_offset_and_ripple(tmp_path, vos, ripple):
     assert figures["ripple_mv"] == pytest.approx(2 * ripple * 1e3, rel=1e-3)
 
 
+# chopper-mode input current and spikes
+
+def input_current(folder, iin, spike=0.0, fclk=500e3, **parameters):
+    return run_bench("chop_input_current", {"furrow_amp": "amp_input_current.spice"},
+                     {"amp_iin": iin, "amp_spike": spike, "amp_width": 5e-9, "amp_fclk": fclk,
+                      "fclk": fclk, **parameters}, folder)
+
+
+@pytest.mark.parametrize("iin", [3e-9, -7e-9])
+def test_chop_input_current_sign_and_size(tmp_path, iin):
+    figures = input_current(tmp_path, iin)
+    assert figures["iin_na"] == pytest.approx(iin * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("fclk, cs", [(500e3, 100e-12), (1e6, 10e-12), (200e3, 0)])
+def test_chop_input_current_with_spikes(tmp_path, fclk, cs):
+    # Each spike is 0.2 mA through the 1 kohm source, so inp moves 0.2 V each way and out ten times
+    # as much. A spike of 5 ns with 0.1 ns ramps stays beyond a tenth of the 0.4 V peak to peak,
+    # 0.2 of its own height, for 5 ns and 0.16 ns of its ramps.
+    figures = input_current(tmp_path, -2e-9, spike=0.2e-3, fclk=fclk, cs=cs)
+    assert figures["iin_na"] == pytest.approx(-2, abs=0.01)
+    if cs == 0:
+        assert figures["inp_spike_mv"] == pytest.approx(400, rel=1e-3)
+        assert figures["out_spike_mv"] == pytest.approx(4000, rel=1e-3)
+        assert figures["inp_spike_ns"] == pytest.approx(5.16, abs=0.05)
+        assert figures["out_spike_ns"] == pytest.approx(5.16, abs=0.05)
+    else:
+        assert figures["inp_spike_mv"] < 400
+
+
 def test_continuous_clock_change(tmp_path):
     figures = run_bench("continuous_clock", {"furrow_amp": "amp_chopped.spice"},
                         {**CHOPPED, "amp_ripple": 3e-6, "amp_error_first": 1e-3,
@@ -357,6 +387,7 @@ FIGURES = {
     "swing": ["error_pct"],
     "chop_swing": ["error_pct"],
     "chop_offset": ["vos_uv", "ripple_mv"],
+    "chop_input_current": ["iin_na", "inp_spike_mv", "inp_spike_ns", "out_spike_mv", "out_spike_ns"],
     "continuous_clock": ["change_uv", "change_average_uv"],
 }
 WORKING = {
