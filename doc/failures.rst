@@ -94,3 +94,15 @@ Two changes brought it down without touching a bench's figures. ngspice's operat
 Two other cuts were tried and left out. On the offset bench, nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
 
 Two more cuts followed, each giving the same figures: the swing bench's triangle now runs with a 100 ns step limit in place of 20 ns, and closed_loop starts its operating-point search at its sweep's first point. Clean runs took 15 min 26 s with noopiter alone, 15 min 47 s with the model bench's change as well, and 15 min 17 s with all four at 2b5e260. A run of the same code at 5b55ec9 took 16 min 38 s with the same figures, so the same work varies by up to about 10 % from run to run on this machine. CI therefore still stands over its limit. What would cut it for good is the count of devices that ngspice evaluates. Magic extracts every finger as a device of its own, 764 in the core against 17 devices when the parallel fingers are joined, and one run of chop_offset on a netlist joined that way took 3.7 s against 42 s. That changes the netlist that the core is signed off on, and how its mismatch is drawn, so it is left for a review of its own.
+
+Input current pumped through the pair's gates
+---------------------------------------------
+
+In chopper mode the amplifier took -45.6 nA into inp at tt (current out of the pin) with the bare 1 kohm source and +144 nA with 10 pF on inp, from the chop_input_current bench on the schematic at 500 kHz with mismatch off (-26.5 to -68.5 nA over the corners). Sense sources on each switch showed the cause. At each turn-off a switch releases its channel charge to its input and to the pair's gate, and what lands on a gate goes to the other input at the next phase, so only the split at turn-off counts, and it follows the impedance on each side. The gates are no 5 pF islands for this. Both switches of a phase release onto the two gates at once, the tail follows the gates, and they drop together by about 0.3 V in the gap.
+
+Dummies driven by the opposite phase made it worse (-60 and -72 nA with 1 kohm, +219 and +278 nA with 10 pF, dummies on the input side and on both sides), since p2 turns them on a whole gap after the switch has let go. Dummies driven by one inverter of their own phase helped little (-30 to -39 nA), since that inverter lags the switch's turn-off by about 0.25 ns. What worked was to drive the switches through two inverters inside the block and the dummies through one, so that the dummies turn on as the switches turn off. The balance is steep in that timing. With the dummies' inverter at 8, 8.5 and 9 um the 1 kohm current reads -4.2 to +0.3, -2.1 to +1.6 and +0.1 to +3.0 nA over the corners, and we kept 8.5 um. Other sources are not held as well: with 10 pF on inp it reads -0.2 to -11.5 nA over the corners, with 100 ohm -14.0 nA and with 10 kohm +3.0 nA at tt. Hand-tuning the dummies' sizes did not bring those down together, so the split still follows the source, and a matched edge pair that holds both nodes still is open work.
+
+Operating points with the balanced input chopper
+------------------------------------------------
+
+With the balanced input chopper in the stage, ngspice's operating-point search failed on the schematic in cases that ran before: unity_loop at ff_cold in phase 2 (both vcm), open_loop at tt and ff_cold at vcm = 0.8 V, and offset at ff_cold, each with "Transient op failed, timestep too small". On the same code without the new chopper, open_loop at ff_cold and vcm = 1.2 V and chop_startup at ff_cold already failed the same way. Replacing the input-side dummies by capacitors made the unity_loop case converge, but nodesets on the chopper's inner nodes and gates, nodesets on inp, other finger counts of the dummies, and gminsteps = 30 each moved the failures to other cases instead of removing them. We have not found the cause, and this is not fixed.
