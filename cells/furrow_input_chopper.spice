@@ -47,7 +47,7 @@ XMS2B b dummy2 b vss sg13_hv_nmos w=40u l=0.45u ng=4
 
 * dummies on the pair's gates, half a switch, as its 9 um fingers
 * Both switches of a phase release their charge onto the two gates at once, and the pair's tail
-* follows the gates, so the gates move together by about 0.3 V without these.
+* follows the gates, so the gates move together by about 0.4 V without these.
 XMG1A ya dummy1 ya vss sg13_hv_nmos w=27u l=0.45u ng=3
 XMG1B yb dummy1 yb vss sg13_hv_nmos w=27u l=0.45u ng=3
 XMG2A yb dummy2 yb vss sg13_hv_nmos w=27u l=0.45u ng=3

@@ -98,7 +98,7 @@ Two more cuts followed, each giving the same figures: the swing bench's triangle
 Input current pumped through the pair's gates
 ---------------------------------------------
 
-In chopper mode the amplifier took -45.6 nA into inp at tt (current out of the pin) with the bare 1 kohm source and +144 nA with 10 pF on inp, from the chop_input_current bench on the schematic at 500 kHz with mismatch off (-26.5 to -68.5 nA over the corners). Sense sources on each switch showed the cause. At each turn-off a switch releases its channel charge to its input and to the pair's gate, and what lands on a gate goes to the other input at the next phase, so only the split at turn-off counts, and it follows the impedance on each side. The gates are no 5 pF islands for this. Both switches of a phase release onto the two gates at once, the tail follows the gates, and they drop together by about 0.3 V in the gap.
+In chopper mode the amplifier took -45.6 nA into inp at tt (current out of the pin) with the bare 1 kohm source and +144 nA with 10 pF on inp, from the chop_input_current bench on the schematic at 500 kHz with mismatch off (-26.5 to -68.5 nA over the corners). Sense sources on each switch showed the cause. At each turn-off a switch releases its channel charge to its input and to the pair's gate, and what lands on a gate goes to the other input at the next phase, so only the split at turn-off counts, and it follows the impedance on each side. The gates are no 5 pF islands for this. Both switches of a phase release onto the two gates at once, the tail follows the gates, and they drop together by about 0.4 V in the gap.
 
 Dummies driven by the opposite phase made it worse (-60 and -72 nA with 1 kohm, +219 and +278 nA with 10 pF, dummies on the input side and on both sides), since p2 turns them on a whole gap after the switch has let go. Dummies driven by one inverter of their own phase helped little (-30 to -39 nA), since that inverter lags the switch's turn-off by about 0.25 ns. What worked was to drive the switches through two inverters inside the block and the dummies through one, so that the dummies turn on as the switches turn off. The balance is steep in that timing. With the dummies' inverter at 8, 8.5 and 9 um the 1 kohm current reads -4.2 to +0.3, -2.1 to +1.6 and +0.1 to +3.0 nA over the corners, and we kept 8.5 um. Other sources are not held as well: with 10 pF on inp it reads -0.2 to -11.5 nA over the corners, with 100 ohm -14.0 nA and with 10 kohm +3.0 nA at tt. Hand-tuning the dummies' sizes did not bring those down together, so the split still follows the source, and a matched edge pair that holds both nodes still is open work.
 

@@ -387,7 +387,8 @@ FIGURES = {
     "swing": ["error_pct"],
     "chop_swing": ["error_pct"],
     "chop_offset": ["vos_uv", "ripple_mv"],
-    "chop_input_current": ["iin_na", "inp_spike_mv", "inp_spike_ns", "out_spike_mv", "out_spike_ns"],
+    "chop_input_current": ["iin_na", "inp_spike_mv", "inp_spike_ns", "out_spike_mv",
+                           "out_spike_ns"],
     "continuous_clock": ["change_uv", "change_average_uv"],
 }
 WORKING = {

@@ -93,7 +93,8 @@ def instance(path, name):
     return cell, dict(re.findall(r"(\w+)=(\S+)", lines[0]))
 
 
-@pytest.mark.parametrize("name, cell", [("XCH1", "furrow_input_chopper"), ("XCH2", "furrow_chopper")])
+@pytest.mark.parametrize("name, cell", [("XCH1", "furrow_input_chopper"),
+                                        ("XCH2", "furrow_chopper")])
 def test_chopper_sizes_match_stage(name, cell):
     bench = instance(ROOT / "benches" / "clockgen.sp", name)
     stage = instance(ROOT / "cells" / "furrow_stage1.spice", name)

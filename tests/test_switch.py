@@ -30,8 +30,8 @@ def test_switch_noiseless_resistor(tmp_path):
 
 
 def test_switch_half_noise(tmp_path):
-    figures = run_bench("switch", {"furrow_input_chopper": "switch_shared.spice"}, {"switch_ohm": 82.0},
-                        tmp_path)
+    figures = run_bench("switch", {"furrow_input_chopper": "switch_shared.spice"},
+                        {"switch_ohm": 82.0}, tmp_path)
     assert figures["ch1_ohm"] == pytest.approx(82.0, rel=0.005)
     assert figures["noise_ratio"] == pytest.approx(1 / math.sqrt(2), rel=0.01)
 

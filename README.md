@@ -54,7 +54,9 @@ The chopper mode's rows are the project's own, in signoff/furrow_amp.toml beside
 | chop_supply_current | at most 1.5 mA | 1.36 mA | tt | extracted core | met |
 | chop_startup | at most 5 us | 2.27 us | ss_hot | extracted core | met |
 | chop_ripple | printed | 88 to 97 mV peak to peak | tt, each of 10 mismatch samples | extracted core | printed |
-| clock_gap | printed | 3.21 to 6.04 ns | ff_cold to ss_hot | schematic | printed |
+| chop_input_current | within 2.5 nA | -2.07 nA | ff_cold (-2.07 to +1.61 nA over the corners) | schematic, signoff sim | met |
+| clock_gap | at least 2 ns, at most 10 ns | 3.21 ns | ff_cold (3.21 to 6.02 ns) | schematic, signoff sim | met |
+| clock_gap_max | at most 10 ns | 6.02 ns | ss_hot | schematic, signoff sim | met |
 | ch1_resistance | printed | 85.1 ohm | ss_hot, vcm = 1.2 V | schematic | printed |
 
 The drawn core is also judged on its own by `signoff run signoff/furrow_core.toml`. It has no DRC errors, matches its schematic in LVS, and holds the phase margin after extraction at tt (66.3 deg), ss_hot (72.1 deg) and ff_cold (57.9 deg) in continuous mode, with furrow_bias and furrow_clockgen as plain schematics. Everything still open is listed in signoff/pending, which `make test` prints at its end.
@@ -65,7 +67,8 @@ The drawn core is also judged on its own by `signoff run signoff/furrow_core.tom
 | --- | --- | --- |
 | furrow_bias | vdd vss vbp | beta multiplier with K = 4, 3.5 kohm rppd R_bias, 25 uA a branch at tt, start-up that lets go near 1 uA of loop current |
 | furrow_stage1 | vdd vss vbp inp inn n1 p1 p2 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well, 120 um by 4.5 um NMOS mirror, wired as two half-circuits between the input chopper CH1 and the output chopper CH2 |
-| furrow_chopper | a b ya yb s1 s2 vss | four NMOS switches of minimum length, w and l given by each instance (CH1 54 um, CH2 18 um) |
+| furrow_chopper | a b ya yb s1 s2 vss | four NMOS switches of minimum length, w and l given by each instance (CH2 18 um) |
+| furrow_input_chopper | a b ya yb s1 s2 vdd vss | CH1: four 54 um NMOS switches, a 40 um dummy beside each on the input side and a 27 um one on the pair's gate side, the switches' gates through two inverters from each phase and the dummies' through one |
 | furrow_stage2 | vdd vss vbp n1 out | 1000 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
 | furrow_feedback | out fb ref vss | ten equal rppd units of 0.865 kohm, nine in R_f and one in R_g |
 | furrow_clockgen | vdd vss clk chop p1 p2 | 3.3 V gates that make the break-before-make phases from clk, with p1 held high while chop is low |
