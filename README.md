@@ -54,7 +54,7 @@ The chopper mode's rows are the project's own, in signoff/furrow_amp.toml beside
 | chop_supply_current | at most 1.5 mA | 1.36 mA | tt | extracted core | met |
 | chop_startup | at most 5 us | 2.27 us | ss_hot | extracted core | met |
 | chop_ripple | printed | 88 to 97 mV peak to peak | tt, each of 10 mismatch samples | extracted core | printed |
-| chop_input_current | within 2.5 nA | -2.07 nA | ff_cold (-2.07 to +1.61 nA over the corners) | schematic, signoff sim | met |
+| chop_input_current | within 2.5 nA | -2.07 nA | ff_cold (-2.07 to +1.63 nA over the corners) | schematic, signoff sim | met |
 | clock_gap | at least 2 ns, at most 10 ns | 3.21 ns | ff_cold (3.21 to 6.02 ns) | schematic, signoff sim | met |
 | clock_gap_max | at most 10 ns | 6.02 ns | ss_hot | schematic, signoff sim | met |
 | ch1_resistance | printed | 85.1 ohm | ss_hot, vcm = 1.2 V | schematic | printed |
