@@ -33,6 +33,12 @@ CF inn cm 1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* V(g) - V(n1) at the operating point, the chopper mode's drain-voltage error
+op
+let g_to_n1_mv = (v(xc.x1.g) - v(xc.n1)) * 1e3
+echo "g_to_n1_mv = $&g_to_n1_mv"
+
 ac dec 10 0.01 1e9
 let gain = vdb(out) - vdb(inp)
 meas ac gain_db find gain at=0.1

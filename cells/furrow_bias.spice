@@ -16,9 +16,13 @@ Xstart_inject vbp start vss vss sg13_hv_nmos w=1u l=4u ng=1 ; weak, limits power
 Xwire vbp vss cparasitic c=50f ; estimated wire load
 
 * cascode bias, one branch for both gates
+* The diode runs at M3c's current density and its source sits at the mirror's drain voltage, so
+* the two match in body effect too. vcp is a tap lower on the same resistor string, since the pair's
+* cascode wants its gate about 0.13 V under the mirror's drains.
 Xcascode_source vcn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; one amplifier unit, 25 uA at tt
-Xcascode_diode vcn vcn vcp vss sg13_hv_nmos w=6.67u l=0.45u ng=1 ; a sixth of M3c, so the mirror's drains sit at vcp
-Xcascode_resistor vcp vss vss rppd w=1u l=54u ; 14 kohm, vcp near 0.35 V
+Xcascode_diode vcn vcn cascode_tap vss sg13_hv_nmos w=13.4u l=0.45u ng=2 ; a sixth of M3c
+Xcascode_upper cascode_tap vcp vss rppd w=1u l=21u ; 5.5 kohm, the mirror's drains near 0.36 V at tt
+Xcascode_resistor vcp vss vss rppd w=1u l=36u ; 9.4 kohm, vcp near 0.23 V at tt
 
 * start of the operating-point search
 * The loop has a second, dead state at zero current, and the search from zero takes gmin stepping

@@ -12,9 +12,11 @@ XM7 out vbp vdd vdd sg13_hv_pmos w=2880u l=1u ng=320
 * 0.4 V that the lowest output leaves it.
 XM6 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
 
-* Miller capacitor, two cmim units of 5.4 pF, GBW = gm1 / (2 pi C_c) near 23 MHz
-XCC1 out zero cap_cmim w=60u l=60u
-XCC2 out zero cap_cmim w=60u l=60u
+* Miller capacitor, two cmim units of 5.8 pF, GBW = gm1 / (2 pi C_c) near 21 MHz
+* 7% over the 5.4 pF before the cascodes, which pays their poles and the wider mirror's at ff_cold
+* out of the bandwidth's room at ss_hot.
+XCC1 out zero cap_cmim w=62u l=62u
+XCC2 out zero cap_cmim w=62u l=62u
 
 * nulling resistor, 0.67 kohm
 * In unity gain the input pair's gates add about 3 pF to C_L, and (C_L + C_c) / (gm6 C_c) is then
