@@ -242,6 +242,15 @@ def stage1_instance(core_schematic):
     return names[0]
 
 
+def chopped_node(net):
+    """The chopped node that a net names, left or x1_left alike.
+
+    The longest name that fits wins, since x1_pair_left also ends like left.
+    """
+    fits = [node for node in CHOPPED_NODES if net == node or net.endswith("_" + node)]
+    return max(fits, key=len)
+
+
 def split(devices, netlist, nets):
     """Devices inside the choppers and outside, by the nets on their terminals."""
     inside = []
@@ -249,7 +258,7 @@ def split(devices, netlist, nets):
     reached = set()
     for device in devices:
         on_nets = nets & set(netlist.terminals(device))
-        reached |= {node for node in CHOPPED_NODES for _, net in on_nets if net.endswith(node)}
+        reached |= {chopped_node(net) for _, net in on_nets}
         (inside if on_nets else outside).append(device)
 
     # A chopped node that no device reaches means that its net was named otherwise.

@@ -149,14 +149,15 @@ def kit_device(path, kind):
 
 HIERARCHICAL_INSIDE = [kit_device(f"xa.x2.x1.{name}", kind) for name, kind in [
     ("xm1", "pmos"), ("xm2", "pmos"), ("xm3", "nmos"), ("xm4", "nmos"),
+    ("xm1c", "pmos"), ("xm2c", "pmos"), ("xm3c", "nmos"), ("xm4c", "nmos"),
     ("xch2.xs1a", "nmos"), ("xch2.xs1b", "nmos"), ("xch2.xs2a", "nmos"), ("xch2.xs2b", "nmos")]]
 HIERARCHICAL_OUTSIDE = [kit_device(f"xa.x2.{name}", kind) for name, kind in [
     ("x1.xm5", "pmos"), ("x1.xch1.xs1a", "nmos"), ("x1.xch1.xs1b", "nmos"),
     ("x1.xch1.xs2a", "nmos"), ("x1.xch1.xs2b", "nmos"), ("xm6", "nmos"), ("xrz", "rppd")]]
 HIERARCHICAL_OUTSIDE += ["r.xa.rf", "r.xa.rg", "rclk"]
 
-FLAT_INSIDE = [kit_device(f"xa.x2.x{k}", "pmos" if k in (3, 12) else "nmos")
-               for k in (1, 3, 5, 7, 9, 11, 12, 14)]
+FLAT_INSIDE = [kit_device(f"xa.x2.x{k}", "pmos" if k in (3, 12, 16, 18) else "nmos")
+               for k in (1, 3, 5, 7, 9, 11, 12, 14, 16, 17, 18, 19)]
 FLAT_OUTSIDE = [kit_device(f"xa.x2.x{k}", kind) for k, kind in [
     (0, "nmos"), (2, "nmos"), (4, "pmos"), (6, "nmos"), (8, "rppd"), (10, "nmos"),
     (13, "nmos"), (15, "pmos")]]
@@ -173,6 +174,17 @@ def test_split_by_nets(case, inside, outside):
     found_inside, found_outside = chop_noise.split(devices, netlist, chop_noise.chopped_nets("x1"))
     assert sorted(found_inside) == sorted(inside)
     assert sorted(found_outside) == sorted(outside)
+
+
+@pytest.mark.parametrize("node", chop_noise.CHOPPED_NODES)
+def test_split_refuses_an_unreached_node(node):
+    # Renaming one chopped node's net leaves no device on it.
+    text = (CASES / "chop_noise_hierarchical.spice").read_text()
+    text = re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", text)
+    netlist = chop_noise.Netlist([text])
+    devices = sorted(HIERARCHICAL_INSIDE + HIERARCHICAL_OUTSIDE)
+    with pytest.raises(chop_noise.EstimateError, match=f"{node} node"):
+        chop_noise.split(devices, netlist, chop_noise.chopped_nets("x1"))
 
 
 def test_stage1_instance_from_the_schematic():
@@ -273,7 +285,7 @@ def test_bench_white_stand_in(tmp_path, inside, outside):
     assert figures["chopped_white"] == pytest.approx(nv(inside), rel=0.01)
     assert figures["chopped_share_1k_pct"] == pytest.approx(
         inside / (inside + outside + 900) * 100, rel=0.01)
-    assert figures["devices_inside"] == 2
+    assert figures["devices_inside"] == 6
     assert figures["devices_outside"] == 5
 
 

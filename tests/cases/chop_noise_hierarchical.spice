@@ -1,7 +1,8 @@
 * Hierarchical netlist for the chop_noise split tests, shaped like furrow_amp with its choppers.
-* Inside the choppers: xm1 to xm4 and the four switches of xch2. Outside: the tail, xch1 (on
-* gate_left and gate_right, whose names end like left and right), stage 2, the feedback resistor,
-* the wire load and the top-level clock resistor.
+* Inside the choppers: the pair xm1 and xm2, the mirror xm3 and xm4, their cascodes xm1c to xm4c
+* and the four switches of xch2. Outside: the tail, xch1 (on gate_left and gate_right, whose names
+* end like left and right), stage 2, the feedback resistor, the wire load and the top-level clock
+* resistor.
 .subckt furrow_chopper a b ya yb s1 s2 vss w=10u l=0.45u ng=2
 XS1A a s1 ya vss sg13_hv_nmos w={w} l={l} ng={ng}
 XS1B b s1 yb vss sg13_hv_nmos w={w} l={l} ng={ng}
@@ -12,11 +13,15 @@ XS2B b s2 ya vss sg13_hv_nmos w={w} l={l} ng={ng}
 .subckt furrow_stage1 vdd vss vbp vcn vcp inp inn n1 p1 p2
 XM5 tail vbp vdd vdd sg13_hv_pmos w=864u l=1u ng=96
 XCH1 inp inn gate_right gate_left p1 p2 vss furrow_chopper w=64u l=0.45u ng=8
-XM1 left gate_left tail tail sg13_hv_pmos w=800u l=2u ng=80
-XM2 right gate_right tail tail sg13_hv_pmos
+XM1 pair_left gate_left tail tail sg13_hv_pmos w=800u l=2u ng=80
+XM2 pair_right gate_right tail tail sg13_hv_pmos
 + w=800u l=2u ng=80
-XM3 left g vss vss sg13_hv_nmos w=120u l=4.5u ng=8 ; the diode in phase 1
-XM4 right g vss vss sg13_hv_nmos w = 120u l = 4.5u ng = 8
+XM1C left vcp pair_left tail sg13_hv_pmos w=80u l=0.45u ng=8
+XM2C right vcp pair_right tail sg13_hv_pmos w=80u l=0.45u ng=8
+XM3 mirror_left g vss vss sg13_hv_nmos w=220u l=4.5u ng=16 ; the diode in phase 1
+XM4 mirror_right g vss vss sg13_hv_nmos w = 220u l = 4.5u ng = 16
+XM3C left vcn mirror_left vss sg13_hv_nmos w=80u l=0.45u ng=8
+XM4C right vcn mirror_right vss sg13_hv_nmos w=80u l=0.45u ng=8
 XCH2 left right g n1 p1 p2 vss furrow_chopper w=20u l=0.45u ng=2
 .ends furrow_stage1
 
