@@ -34,9 +34,12 @@ XC vdd1 vdd2 0 vbp vcn vcp inp fb out p1 p2 furrow_core
 XF out fb ref 0 furrow_feedback
 CL out 0 10p
 
-* The nodeset steers the reference operating point to the running state, so that a bias that
-* never starts in the transient still differs from it.
-.nodeset v(vbp)={vdd-0.8} v(out)=1.0
+* A weak pull of vbp towards vdd - 0.8 V steers the reference operating point to the running
+* state, so that a bias that never starts in the transient still differs from it. At the running
+* state it carries under 2 nA against the bias branch's 25 uA. It is opened before the ramp, whose
+* operating point at 0 V then has nothing steering it: a nodeset there would fail its steps.
+VSTEER vdd steer 0.8
+RSTEER steer vbp 100meg
 
 .option method=gear reltol=1e-4
 .control
@@ -55,6 +58,7 @@ set stage2_op = "$&stage2_op"
 * ngspice starts a transient from the DC value of a PWL source, so we clear them after the op.
 alter VDD dc=0
 alter VCHOP dc=0
+alter RSTEER 1e15
 * Chopper mode runs 8 us after the ramp, 3 us past its row's 5 us, since its clock edges make every
 * time point dearer.
 let stop = ramp_time + 19e-6
