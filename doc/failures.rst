@@ -94,3 +94,28 @@ Two changes brought it down without touching a bench's figures. ngspice's operat
 Two other cuts were tried and left out. On the offset bench, nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
 
 Two more cuts followed, each giving the same figures: the swing bench's triangle now runs with a 100 ns step limit in place of 20 ns, and closed_loop starts its operating-point search at its sweep's first point. Clean runs took 15 min 26 s with noopiter alone, 15 min 47 s with the model bench's change as well, and 15 min 17 s with all four at 2b5e260. A run of the same code at 5b55ec9 took 16 min 38 s with the same figures, so the same work varies by up to about 10 % from run to run on this machine. CI therefore still stands over its limit. What would cut it for good is the count of devices that ngspice evaluates. Magic extracts every finger as a device of its own, 764 in the core against 17 devices when the parallel fingers are joined, and one run of chop_offset on a netlist joined that way took 3.7 s against 42 s. That changes the netlist that the core is signed off on, and how its mismatch is drawn, so it is left for a review of its own.
+
+Mirror drains at the edge of triode with the first cascode bias
+----------------------------------------------------------------
+
+The first cascode bias hung one NMOS diode at M3c's current density over a 14 kohm rppd, so vcp at 0.35 V set both the pair's cascode gate and, through M3c, the mirror's drains. On the schematic at 11c2f1b M3's drain sat 20 to 50 mV over its vdsat at tt, and the pair's drains sat so high that its cascode left M1 with 0.17 V at vcm = 0.8 V. The pair's cascode wants its gate near 0.23 V and the mirror's drains want about 0.13 V more. We now take vcp from a tap lower on the same resistor string, with the diode's source on the upper end, so that one 25 uA branch gives both.
+
+Mirror cascode in triode at ff_hot
+----------------------------------
+
+A first fix kept vcp on the resistor's top and gave vcn its extra 0.13 V from a small diode (2 um by 0.9 um) seven times denser than M3c. The difference of the two Vgs grows with the bias current and with temperature, so the mirror's drains rose from 0.36 V at ss_cold to 0.62 V at ff_hot, where M3c had 0.16 V against a vdsat of 0.25 V. The tapped string with the diode at M3c's own density holds the mirror's drains at 0.30 to 0.46 V over the corners, and every cascode, the pair and the mirror keep at least 0.10 V over vdsat at both vcm (open_loop circuit, schematic at 0b6981c, with the phases held by ideal sources).
+
+Phase margin after widening the mirror
+--------------------------------------
+
+Widening M3 and M4 from 120 um to 220 um at 4.5 um puts g within 8 mV of n1 at every corner, but took the phase margin at ff_cold to 56.3 deg against the 58.8 that the extracted core needs, since the mirror's gates then carry 4.9 pF. The cascodes cost 1.8 deg of it. A shorter mirror at the same W/L got the margin back (60.3 deg at 170 um by 3.5 um, 62.8 at 150 um by 3 um), but noise_1k rose to 43.0 and 47.8 nV/rtHz at ss_hot against the stretch row's 40, and noise_100k to 9.84 and 10.07. We kept 220 um by 4.5 um and raised C_c by 7 %, from two units of 60 um to two of 62 um. That gives 59.1 deg at ff_cold and a bandwidth of 1.62 MHz at ss_hot, on the schematic at 0b6981c.
+
+Operating point lost on the schematic with the cascodes
+-------------------------------------------------------
+
+With the cascodes in, the schematic's operating-point search fails at some corners and falls back to a transient operating point, which is wrong in the open-loop deck (its 1 GH inductor does not settle) and dead in the startup deck's reference point. On the schematic at 0b6981c open_loop lost ss_cold and ff_cold at both vcm and tt at 0.8 V in one run and other corners in another, unity_loop lost three of twenty runs, and startup's reference point falls back at ss_cold in both modes and at ff_cold in continuous mode, which then reads 20 us. Nodesets on stage 1's nodes, on vcn and vcp and on the clock generator's inner nodes, rshunt, more gmin or source steps and leaving out noopiter each moved the failures from corner to corner without removing them. With p1 and p2 held by ideal sources, and the clock generator still in the circuit but not driving the switches, all twenty operating points of the open-loop circuit (five corners, two vcm, two phases) converge. The search fails through the clock generator's drive of the switch gates, then. This is not fixed. The schematic at fdb3691, before the cascodes, already lost open_loop at ss_cold.
+
+Start-up ramp from a nodeset made for the running circuit
+----------------------------------------------------------
+
+The startup deck's nodeset on vbp, made for the reference operating point, also held at the ramp's operating point at 0 V, which failed its steps and fell back to a transient one at every corner. Starting the ramp with uic instead stopped at its initial time point at every corner, and the run went through only with stage 2's M6 and M7 removed, so we left uic out. The deck now steers the reference point with 100 Mohm from vbp to vdd - 0.8 V and opens it to 1e15 ohm before the ramp. The ramp's operating point then converges by gmin stepping at tt, ss_hot and ff_hot in both modes and at ff_cold with the clock running, and the figures there are the same as before. The planted fault startup_dead still reads 7.2 to 20 us at tt, ss_hot, ff_cold and ff_hot, on the schematic. At ff_cold in continuous mode the steered reference point now falls back as at ss_cold (the section above), where the nodeset had held it.
