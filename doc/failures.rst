@@ -118,4 +118,4 @@ With the cascodes in, the schematic's operating-point search fails at some corne
 Start-up ramp from a nodeset made for the running circuit
 ----------------------------------------------------------
 
-The startup deck's nodeset on vbp, made for the reference operating point, also held at the ramp's operating point at 0 V, which failed its steps and fell back to a transient one at every corner. Starting the ramp with uic instead stopped at its initial time point at every corner, and the run went through only with stage 2's M6 and M7 removed, so we left uic out. The deck now steers the reference point with 100 Mohm from vbp to vdd - 0.8 V and opens it to 1e15 ohm before the ramp. The ramp's operating point then converges by gmin stepping at tt, ss_hot and ff_hot in both modes and at ff_cold with the clock running, and the figures there are the same as before. The planted fault startup_dead still reads 7.2 to 20 us at tt, ss_hot, ff_cold and ff_hot, on the schematic. At ff_cold in continuous mode the steered reference point now falls back as at ss_cold (the section above), where the nodeset had held it.
+The startup deck's nodeset on vbp, made for the reference operating point, also held at the ramp's operating point at 0 V, which failed its steps and fell back to a transient one at every corner. Starting the ramp with uic instead stopped at its initial time point at every corner, and the run went through only with stage 2's M6 and M7 removed, so we left uic out. The deck now steers the reference point with 100 Mohm from vbp to vdd - 0.8 V and opens it to 1e15 ohm before the ramp. The ramp's operating point then converges by gmin stepping at tt, ss_hot and ff_hot in both modes and at ff_cold with the clock running, and the figures there are the same as before. The planted fault startup_dead, applied to a copy, still fails the startup row on the schematic: 7.2 to 20 us at tt, ss_hot and ff_hot in both modes and at ff_cold in continuous mode. At ff_cold with the clock running that run stopped with "timestep too small" at inp, and ss_cold was not run. At ff_cold in continuous mode the steered reference point now falls back as at ss_cold (the section above), where the nodeset had held it.
