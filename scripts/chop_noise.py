@@ -25,10 +25,14 @@ HARMONICS = 101
 # shaping at those frequencies.
 WHITE_FROM = 10e3
 
-# A device is inside the choppers when a terminal is on stage 1's left or right node.
+# A device is inside the choppers when a terminal is on a chopped node: stage 1's left or right, or
+# a net that a cascode's channel joins to one of them. The output chopper's switches join left and
+# right to g and n1, which lie outside.
 STAGE1 = "furrow_stage1"
 CORE = "furrow_core"
-CHOPPED_NODES = ("left", "right", "pair_left", "pair_right", "mirror_left", "mirror_right")
+CHOPPED_NODES = ("left", "right")
+FAR_NODES = ("g",)
+CORE_FAR_NODES = ("n1",)
 
 # An instance of a subcircuit that the netlist does not hold is a kit device, unless it is ours.
 OWN_CELLS = "furrow_"
@@ -224,10 +228,12 @@ class Netlist:
 
 
 def chopped_nets(stage1_instance):
-    """Stage 1's chopped nodes, in its schematic and flattened into the extracted core."""
-    nets = {(STAGE1, node) for node in CHOPPED_NODES}
-    nets |= {(CORE, f"{stage1_instance}_{node}") for node in CHOPPED_NODES}
-    return nets
+    """Stage 1's left and right, and the nets beyond the output chopper, in its schematic and
+    flattened into the extracted core."""
+    def both(nodes):
+        return ({(STAGE1, node) for node in nodes}
+                | {(CORE, f"{stage1_instance}_{node}") for node in nodes})
+    return both(CHOPPED_NODES), both(FAR_NODES) | {(CORE, node) for node in CORE_FAR_NODES}
 
 
 def stage1_instance(core_schematic):
@@ -243,22 +249,31 @@ def stage1_instance(core_schematic):
 
 
 def chopped_node(net):
-    """The chopped node that a net names, left or x1_left alike.
-
-    The longest name that fits wins, since x1_pair_left also ends like left.
-    """
+    """The chopped node that a net names, left or x1_left alike."""
     fits = [node for node in CHOPPED_NODES if net == node or net.endswith("_" + node)]
     return max(fits, key=len)
 
 
 def split(devices, netlist, nets):
     """Devices inside the choppers and outside, by the nets on their terminals."""
+    starts, far = nets
+    terminals = {device: netlist.terminals(device) for device in devices}
+
+    # A device with one end of its channel (a MOS's drain or source, a resistor's end) on left or
+    # right carries the chopped node to its other end, unless that end lies beyond the output
+    # chopper.
+    chopped = set(starts)
+    for on in terminals.values():
+        ends = {on[0], on[2]} if len(on) == 4 else set(on[:2])
+        if ends & starts:
+            chopped |= ends - far
+
     inside = []
     outside = []
     reached = set()
     for device in devices:
-        on_nets = nets & set(netlist.terminals(device))
-        reached |= {chopped_node(net) for _, net in on_nets}
+        on_nets = chopped & set(terminals[device])
+        reached |= {chopped_node(net) for _, net in on_nets & starts}
         (inside if on_nets else outside).append(device)
 
     # A chopped node that no device reaches means that its net was named otherwise.

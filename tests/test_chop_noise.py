@@ -187,6 +187,18 @@ def test_split_refuses_an_unreached_node(node):
         chop_noise.split(devices, netlist, chop_noise.chopped_nets("x1"))
 
 
+def test_split_mirror_outside_the_chopper():
+    # With the mirror's cascodes on g and n1, the mirror no longer reaches left or right.
+    text = (CASES / "chop_noise_hierarchical.spice").read_text()
+    text = text.replace("XM3C left vcn", "XM3C g vcn").replace("XM4C right vcn", "XM4C n1 vcn")
+    netlist = chop_noise.Netlist([text])
+    mirror = [kit_device(f"xa.x2.x1.{name}", "nmos") for name in ("xm3", "xm4", "xm3c", "xm4c")]
+    devices = sorted(HIERARCHICAL_INSIDE + HIERARCHICAL_OUTSIDE)
+    found_inside, found_outside = chop_noise.split(devices, netlist, chop_noise.chopped_nets("x1"))
+    assert sorted(found_inside) == sorted(set(HIERARCHICAL_INSIDE) - set(mirror))
+    assert sorted(found_outside) == sorted(HIERARCHICAL_OUTSIDE + mirror)
+
+
 def test_stage1_instance_from_the_schematic():
     text = (CASES / "chop_noise_hierarchical.spice").read_text()
     assert chop_noise.stage1_instance(text) == "x1"
