@@ -11,13 +11,19 @@ import sg13g2_pycell_lib  # noqa: E402, F401 (registers the library SG13_dev)
 M5 = dict(w=864, l=1, ng=96, units=12)
 M1_M2 = dict(w=800, l=2, ng=80, units=8)  # each side of the pair
 M1C_M2C = dict(w=80, l=0.45, ng=8, units=2)  # each pair cascode
-M3_M4 = dict(w=120, l=4.5, ng=8, units=4)  # each side of the mirror
-M3C_M4C = dict(w=40, l=0.45, ng=4, units=2)  # each mirror cascode
+M3_M4 = dict(w=220, l=4.5, ng=16, units=4)  # each side of the mirror
+M3C_M4C = dict(w=80, l=0.45, ng=8, units=2)  # each mirror cascode
 CH1 = dict(w=54, l=0.45, ng=6, units=1)  # each switch of the input chopper
+CH1_INPUT_DUMMY = dict(w=40, l=0.45, ng=4, units=1)  # each of its dummies on inp and inn
+CH1_GATE_DUMMY = dict(w=27, l=0.45, ng=3, units=1)  # each of its dummies on the pair's gates
+# its gate drive, each phase alike: PMOS and NMOS of each inverter
+BUFFER = (dict(w=4, l=0.45, ng=1, units=1), dict(w=2, l=0.45, ng=1, units=1))
+DRIVER = (dict(w=16, l=0.45, ng=2, units=1), dict(w=8, l=0.45, ng=2, units=1))
+INVERSE = (dict(w=8.5, l=0.45, ng=1, units=1), dict(w=4.25, l=0.45, ng=1, units=1))
 CH2 = dict(w=18, l=0.45, ng=4, units=1)  # each switch of the output chopper
 M7 = dict(w=2880, l=1, ng=320, units=40)
 M6 = dict(w=480, l=1.25, ng=48, units=6)
-CC = dict(w=60, l=60)  # each of two
+CC = dict(w=62, l=62)  # each of two
 RZ = dict(w=4, l=10)
 
 PAIR_ROWS = 4
@@ -84,11 +90,12 @@ def wire(net, level, x1, y1, x2, y2):
     return box
 
 
-def spine(net, x, *extra_y):
-    """Vertical Metal3 through every Metal2 strap of the net that reaches x, and through extra_y."""
+def spine(net, x, *extra_y, window=(-1e9, 1e9)):
+    """Vertical Metal3 through every Metal2 strap of the net that reaches x within window, and through extra_y."""
     ys = list(extra_y)
     for other_net, other in wires[2]:
-        if other_net == net and other.left <= x and other.right >= x + SPINE:
+        if (other_net == net and other.left <= x and other.right >= x + SPINE
+                and other.bottom >= window[0] and other.top <= window[1]):
             ys += [other.bottom, other.top]
     return wire(net, 3, x, min(ys), x + SPINE, max(ys))
 
@@ -110,9 +117,11 @@ def boxes(cell, layer, trans=pya.DTrans()):
     return sorted((trans * shape.dbbox() for shape in cell.each_shape(layer)), key=lambda box: box.left)
 
 
-def unit(kind, size):
+def unit(kind, size, shorted=False):
+    """One unit of a size; a unit with both ends on one net, or a device of one finger, may take an odd count."""
     units = size["units"]
-    assert size["ng"] % (2 * units) == 0, f"{size} does not split into units of an even finger count"
+    odd = shorted or size["ng"] == units
+    assert size["ng"] % (units if odd else 2 * units) == 0, f"{size} does not split into units of an even finger count"
     return pcell(kind, w=f"{size['w'] / units:g}u", l=f"{size['l']:g}u", ng=size["ng"] // units)
 
 
@@ -123,8 +132,8 @@ def extent(cell, layer):
     return area
 
 
-def row_width(kind, size, count):
-    return count * (extent(unit(kind, size), ACTIV).width() + GAP) - GAP
+def row_width(kind, size, count, shorted=False):
+    return count * (extent(unit(kind, size, shorted), ACTIV).width() + GAP) - GAP
 
 
 def row(kind, size, x, bottom, units, tie, reach):
@@ -135,7 +144,7 @@ def row(kind, size, x, bottom, units, tie, reach):
     the active, gates below, the tie above. The sources' straps lie between the drains' straps, so
     that no two drains of a row run side by side.
     """
-    device = unit(kind, size)
+    device = unit(kind, size, all(u[1] == u[2] for u in units))
     active = extent(device, ACTIV)
     strips = boxes(device, METAL[1])
     gates = boxes(device, POLY)
@@ -233,10 +242,11 @@ def interleaved(size, rows):
 
 
 # Floorplan, left to right: input spines, stage 1, the inner, bias and n1 spines with R_z below,
-# stage 2, output spine, C_c. Stage 1 holds, bottom up, the input chopper, a free row for its dummy
-# switches, the output chopper, the mirror and its cascodes, the pair's cascodes and the pair in the
-# pair's well, and the tail. The choppers' phase lines leave by their own spines to the right of the
-# choppers, so that they cross no input, g or n1 wire, and vcn and vcp by spines right of stage 1.
+# stage 2, output spine, C_c. Stage 1 holds, bottom up, the input chopper between its two rows of
+# dummies, the output chopper, the mirror and its cascodes, the pair's cascodes and the pair in the
+# pair's well, and the tail. The choppers' phase lines and the input chopper's gate lines leave by
+# their own spines to the right of the choppers, on to the input chopper's inverters beside them, so
+# that they cross no input, g or n1 wire. vcn and vcp leave by spines right of stage 1.
 assert M1_M2["units"] % 8 == 0, "the pair's common centroid takes units in multiples of 8"
 pair_units = ["D" + ("ABBA" if i % 2 == 0 else "BAAB") * (M1_M2["units"] // 8) + "D" for i in range(PAIR_ROWS)]
 pair_cascode_units = interleaved(M1C_M2C, M1C_M2C_ROWS)
@@ -257,11 +267,16 @@ stage1_spines = {net: stage1_end + 1.5 + 2 * i for i, net in enumerate(
 stage2_x = stage1_spines["vss"] + 12.0
 stage2_end = stage2_x + max(row_width("pmosHV", M7, m7_per_row), row_width("nmosHV", M6, M6["units"]))
 stage2_spines = {net: stage2_x - 8.0 + 2 * i for i, net in enumerate(["n1", "vbp", "vss", "vdd2"])}
-phase_x = stage1_x + max(row_width("nmosHV", CH1, 4), row_width("nmosHV", CH2, 4)) + 6.0
-phase_spines = {"p1": phase_x, "p2": phase_x + 2.0}
+chopper_end = stage1_x + max(row_width("nmosHV", CH1, 4), row_width("nmosHV", CH2, 4),
+                             row_width("nmosHV", CH1_INPUT_DUMMY, 4, True),
+                             row_width("nmosHV", CH1_GATE_DUMMY, 4, True))
+phase_spines = {net: chopper_end + 4.0 + 2 * i for i, net in enumerate(
+    ["switch1", "switch2", "dummy1", "dummy2", "p1", "p2", "vss"])}
 strap_ends = {net: x + SPINE + 0.5 for net, x in {**phase_spines, **stage1_spines}.items()
               if net not in ("n1", "vbp", "vss")}
 stage1_reach = (0.5, stage1_spines["vss"] + 2.0, set(input_spines), strap_ends)
+# The input chopper's rows take vss on a spine of their own, which the output chopper's tie joins.
+input_chopper_reach = stage1_reach[:3] + ({**strap_ends, "vss": phase_spines["vss"] + SPINE + 0.5},)
 stage2_reach = (stage2_x - 9.0, stage2_end + 4.8, set(stage2_spines), {})
 out_spine = stage2_end + 1.8
 
@@ -274,17 +289,46 @@ rz_top = max(head.top for head in heads)
 rows_bottom = rz_top + 3.0
 
 # stage 1, bottom up: choppers, mirror, pair, tail
-input_chopper_nets = {"A": ("p1", "gate_right", "inp"), "B": ("p1", "gate_left", "inn"),
-                      "C": ("p2", "gate_left", "inp"), "D": ("p2", "gate_right", "inn")}
-input_chopper = stack("nmosHV", CH1, stage1_x, rows_bottom, ["ABCD"], input_chopper_nets, "vss", stage1_reach)
+# Each dummy lies in the column of the switch that it serves, those on the pair's gates below.
+gate_dummy_nets = {"A": ("dummy1", "gate_right", "gate_right"), "B": ("dummy1", "gate_left", "gate_left"),
+                   "C": ("dummy2", "gate_left", "gate_left"), "D": ("dummy2", "gate_right", "gate_right")}
+gate_dummies = stack("nmosHV", CH1_GATE_DUMMY, stage1_x, rows_bottom, ["ABCD"], gate_dummy_nets, "vss",
+                     input_chopper_reach)
+input_chopper_nets = {"A": ("switch1", "gate_right", "inp"), "B": ("switch1", "gate_left", "inn"),
+                      "C": ("switch2", "gate_left", "inp"), "D": ("switch2", "gate_right", "inn")}
+input_chopper = stack("nmosHV", CH1, stage1_x, gate_dummies.top + 0.6, ["ABCD"], input_chopper_nets, "vss",
+                      input_chopper_reach)
+input_dummy_nets = {"A": ("dummy1", "inp", "inp"), "B": ("dummy1", "inn", "inn"),
+                    "C": ("dummy2", "inp", "inp"), "D": ("dummy2", "inn", "inn")}
+input_dummies = stack("nmosHV", CH1_INPUT_DUMMY, stage1_x, input_chopper.top + 0.6, ["ABCD"], input_dummy_nets,
+                      "vss", input_chopper_reach)
 
-# The row above CH1 is kept free for its dummy switches, so that they can reach the same spines.
-dummy_row = pya.DBox(stage1_x, input_chopper.top + 0.6, input_chopper.right,
-                     input_chopper.top + 0.6 + input_chopper.height())
+# The input chopper's inverters, NMOS below and PMOS above, each in a column with its output, input
+# and supply spines on its right. The phases alternate column by column, so that the two are drawn
+# alike and their lines to the choppers differ by one column.
+inverters = [(DRIVER, "buffer1", "switch1"), (DRIVER, "buffer2", "switch2"),
+             (INVERSE, "p1", "dummy1"), (INVERSE, "p2", "dummy2"),
+             (BUFFER, "p1", "buffer1"), (BUFFER, "p2", "buffer2")]
+nmos_bottom, pmos_bottom = rows_bottom, rows_bottom + 16.0
+inverter_n, inverter_p = pya.DBox(), pya.DBox()
+columns = []
+x = phase_spines["vss"] + 4.0
+for (pmos, nmos), gate, output in inverters:
+    out_x = x + max(row_width("pmosHV", pmos, 1), row_width("nmosHV", nmos, 1)) + 1.0
+    supply_x = out_x + 4.0
+    ends = {output: out_x + SPINE + 0.5, gate: out_x + 2.0 + SPINE + 0.5, "vss": supply_x + SPINE + 0.5,
+            "vdd1": supply_x + SPINE + 0.5}
+    reach = (x, supply_x + SPINE + 0.5, set(), ends)
+    inverter_n += row("nmosHV", nmos, x, nmos_bottom, [(gate, output, "vss")], "vss", reach)
+    inverter_p += row("pmosHV", pmos, x, pmos_bottom, [(gate, output, "vdd1")], "vdd1", reach)
+    columns.append((gate, output, out_x))
+    x = supply_x + SPINE + 2.5
+vdd1_riser = x + 1.0
+
 output_chopper_nets = {"A": ("p1", "g", "left"), "B": ("p1", "n1", "right"),
                        "C": ("p2", "n1", "left"), "D": ("p2", "g", "right")}
-output_chopper = stack("nmosHV", CH2, stage1_x, dummy_row.top + 0.6, ["ABCD"], output_chopper_nets, "vss",
-                       stage1_reach)
+output_chopper = stack("nmosHV", CH2, stage1_x, max(input_dummies.top, inverter_p.top + WELL_GAP) + 0.6, ["ABCD"],
+                       output_chopper_nets, "vss", stage1_reach)
 
 # The cascodes' sources take the strips that the row calls drains, the inner ones, which keep
 # the capacitance at the pair's and the mirror's drains small.
@@ -307,7 +351,8 @@ tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {
 m6 = stack("nmosHV", M6, stage2_x, rows_bottom, ["S" * M6["units"]], {"S": ("n1", "out", "vss")}, "vss", stage2_reach)
 m7 = stack("pmosHV", M7, stage2_x, m6.top + WELL_GAP, ["P" * m7_per_row] * M7_ROWS, {"P": ("vbp", "out", "vdd2")},
            "vdd2", stage2_reach)
-for area, nwell in [(input_chopper + output_chopper + mirror + mirror_cascode, False), (pair_cascode + pair, True),
+for area, nwell in [(gate_dummies + input_chopper + input_dummies + inverter_n + output_chopper + mirror
+                     + mirror_cascode, False), (inverter_p, True), (pair_cascode + pair, True),
                     (tail, True), (m6, False), (m7, True)]:
     well(area, nwell)
 
@@ -328,15 +373,44 @@ for i in range(2):
     wires[6] += [("out", box) for box in boxes(cap, METAL[6], trans)]
 top_plates = [box for net, box in wires[6]]
 wire("zero", 5, zero_head.center().x - 0.5, zero_head.bottom, cap_x, zero_head.top)
-wire("out", 6, cap_x + 10, top_plates[0].top - 2, cap_x + CC["w"] - 10, top_plates[1].bottom + 2)
+# The join spans the plates' whole width: the kit's PCell sets the top plate in from the bottom one by
+# its via grid, 0.13 um at 62 um, and a narrower join leaves notches under TM1.b's 1.64 um.
+wire("out", 6, top_plates[0].left, top_plates[0].top - 2, top_plates[0].right, top_plates[1].bottom + 2)
 
 # spines and the bridges between them
 n1_bridge = (rz_top + 0.6, rz_top + 1.6)
 vss_bridge = (rows_bottom + 2.0, rows_bottom + 3.0)
 vbp_bridge = (m7.top - 2.0, m7.top - 1.0)
 out_tab = (m6.top + 2.0, m6.top + 12.0)
-for net, x in {**input_spines, **phase_spines}.items():
+for net, x in input_spines.items():
     spine(net, x)
+
+# The input chopper's lines, from the spines beside the choppers and in the inverters' columns,
+# each joined on Metal4 at a height of its own.
+rail_nets = ["switch1", "switch2", "dummy1", "dummy2", "buffer1", "buffer2", "p1", "p2"]
+rails = {net: nmos_bottom + 6.0 + 2 * i for i, net in enumerate(rail_nets)}
+rails.update(vss=nmos_bottom + 3.0, vdd1=pmos_bottom + 6.0)
+rail_xs = {net: [] for net in rails}
+for net, x in phase_spines.items():
+    if net == "vss":
+        spine(net, x, rails[net], rails[net] + 1.0, window=(-1e9, output_chopper.top + 0.01))
+    else:
+        spine(net, x, rails[net], rails[net] + 1.0)
+    rail_xs[net].append(x)
+for gate, output, out_x in columns:
+    spine(output, out_x, rails[output], rails[output] + 1.0)
+    spine(gate, out_x + 2.0, rails[gate], rails[gate] + 1.0)
+    spine("vss", out_x + 4.0, window=(nmos_bottom - 5.0, pmos_bottom - 2.0))
+    spine("vdd1", out_x + 4.0, window=(pmos_bottom - 2.0, inverter_p.top + 0.01))
+    rail_xs[output].append(out_x)
+    rail_xs[gate].append(out_x + 2.0)
+    rail_xs["vss"].append(out_x + 4.0)
+    rail_xs["vdd1"].append(out_x + 4.0)
+assert vdd1_riser + SPINE < tail.right, "the inverters' supply rises beside the tail's end"
+spine("vdd1", vdd1_riser, rails["vdd1"], rails["vdd1"] + 1.0)
+rail_xs["vdd1"].append(vdd1_riser)
+for net, y in rails.items():
+    wire(net, 4, min(rail_xs[net]), y, max(rail_xs[net]) + SPINE, y + 1.0)
 for net in ("pair_left", "pair_right", "mirror_left", "mirror_right"):
     spine(net, stage1_spines[net])
 for net in ("vcp", "vcn"):
