@@ -136,12 +136,12 @@ def row_width(kind, size, count, shorted=False):
     return count * (extent(unit(kind, size, shorted), ACTIV).width() + GAP) - GAP
 
 
-def row(kind, size, x, bottom, units, tie, reach):
+def row(kind, size, x, bottom, units, tie, reach, gate_order=None):
     """Equal MOS units side by side, each (gate, drain, source); a dummy has all three equal.
 
     Straps run on Metal2 across the row and on to the spines, at reach[0] for the nets in reach[2]
     and at reach[1] for the others, or at reach[3][net] where it names one: source and drain over
-    the active, gates below, the tie above. The sources' straps lie between the drains' straps, so
+    the active, gates below in gate_order or else in the order met, the tie above. The sources' straps lie between the drains' straps, so
     that no two drains of a row run side by side.
     """
     device = unit(kind, size, all(u[1] == u[2] for u in units))
@@ -154,7 +154,7 @@ def row(kind, size, x, bottom, units, tie, reach):
     sources = list(dict.fromkeys(u[2] for u in units))
     drains = [net for net in dict.fromkeys(u[1] for u, d in zip(units, dummy) if not d) if net not in sources]
     channel_nets = drains[:len(drains) // 2] + sources + drains[len(drains) // 2:]
-    gate_nets = list(dict.fromkeys(u[0] for u, d in zip(units, dummy) if not d))
+    gate_nets = gate_order or list(dict.fromkeys(u[0] for u, d in zip(units, dummy) if not d))
     band = {net: round(finger * (i + 0.5) / len(channel_nets) / 0.005) * 0.005 for i, net in enumerate(channel_nets)}
     assert finger <= 2 * TIE_REACH, f"{size} has fingers too long for a tie on each side"
     tie_ys = [bottom] if finger > TIE_REACH else []
@@ -289,19 +289,21 @@ rz_top = max(head.top for head in heads)
 rows_bottom = rz_top + 3.0
 
 # stage 1, bottom up: choppers, mirror, pair, tail
-# Each dummy lies in the column of the switch that it serves, those on the pair's gates below.
+# Each dummy lies in the column of the switch that it serves, those on the pair's gates below. The
+# two rows of dummies take their gate straps in opposite orders, and each row stands clear of the tie
+# below it, so that the two phases' gate lines see alike surroundings.
 gate_dummy_nets = {"A": ("dummy1", "gate_right", "gate_right"), "B": ("dummy1", "gate_left", "gate_left"),
                    "C": ("dummy2", "gate_left", "gate_left"), "D": ("dummy2", "gate_right", "gate_right")}
-gate_dummies = stack("nmosHV", CH1_GATE_DUMMY, stage1_x, rows_bottom, ["ABCD"], gate_dummy_nets, "vss",
-                     input_chopper_reach)
+gate_dummies = row("nmosHV", CH1_GATE_DUMMY, stage1_x, rows_bottom, [gate_dummy_nets[k] for k in "ABCD"], "vss",
+                   input_chopper_reach, gate_order=["dummy2", "dummy1"])
 input_chopper_nets = {"A": ("switch1", "gate_right", "inp"), "B": ("switch1", "gate_left", "inn"),
                       "C": ("switch2", "gate_left", "inp"), "D": ("switch2", "gate_right", "inn")}
-input_chopper = stack("nmosHV", CH1, stage1_x, gate_dummies.top + 0.6, ["ABCD"], input_chopper_nets, "vss",
-                      input_chopper_reach)
+input_chopper = row("nmosHV", CH1, stage1_x, gate_dummies.top + 2.0, [input_chopper_nets[k] for k in "ABCD"],
+                    "vss", input_chopper_reach)
 input_dummy_nets = {"A": ("dummy1", "inp", "inp"), "B": ("dummy1", "inn", "inn"),
                     "C": ("dummy2", "inp", "inp"), "D": ("dummy2", "inn", "inn")}
-input_dummies = stack("nmosHV", CH1_INPUT_DUMMY, stage1_x, input_chopper.top + 0.6, ["ABCD"], input_dummy_nets,
-                      "vss", input_chopper_reach)
+input_dummies = row("nmosHV", CH1_INPUT_DUMMY, stage1_x, input_chopper.top + 2.0,
+                    [input_dummy_nets[k] for k in "ABCD"], "vss", input_chopper_reach, gate_order=["dummy1", "dummy2"])
 
 # The input chopper's inverters, NMOS below and PMOS above, each in a column with its output, input
 # and supply spines on its right. The phases alternate column by column, so that the two are drawn
@@ -386,8 +388,9 @@ for net, x in input_spines.items():
     spine(net, x)
 
 # The input chopper's lines, from the spines beside the choppers and in the inverters' columns,
-# each joined on Metal4 at a height of its own.
-rail_nets = ["switch1", "switch2", "dummy1", "dummy2", "buffer1", "buffer2", "p1", "p2"]
+# each joined on Metal4 at a height of its own. The two phases' lines of each kind span the same
+# length, with the switches' and the dummies' in the middle each beside its own phase's.
+rail_nets = ["buffer1", "dummy1", "switch1", "switch2", "dummy2", "buffer2", "p1", "p2"]
 rails = {net: nmos_bottom + 6.0 + 2 * i for i, net in enumerate(rail_nets)}
 rails.update(vss=nmos_bottom + 3.0, vdd1=pmos_bottom + 6.0)
 rail_xs = {net: [] for net in rails}
@@ -410,7 +413,9 @@ assert vdd1_riser + SPINE < tail.right, "the inverters' supply rises beside the 
 spine("vdd1", vdd1_riser, rails["vdd1"], rails["vdd1"] + 1.0)
 rail_xs["vdd1"].append(vdd1_riser)
 for net, y in rails.items():
-    wire(net, 4, min(rail_xs[net]), y, max(rail_xs[net]) + SPINE, y + 1.0)
+    kind = [other for other in rails if other.rstrip("12") == net.rstrip("12")]
+    xs = [x for other in kind for x in rail_xs[other]]
+    wire(net, 4, min(xs), y, max(xs) + SPINE, y + 1.0)
 for net in ("pair_left", "pair_right", "mirror_left", "mirror_right"):
     spine(net, stage1_spines[net])
 for net in ("vcp", "vcn"):
