@@ -146,3 +146,23 @@ Start-up ramp from a nodeset made for the running circuit
 ----------------------------------------------------------
 
 The startup deck's nodeset on vbp, made for the reference operating point, also held at the ramp's operating point at 0 V, which failed its steps and fell back to a transient one at every corner. Starting the ramp with uic instead stopped at its initial time point at every corner, and the run went through only with stage 2's M6 and M7 removed, so we left uic out. The deck now steers the reference point with 100 Mohm from vbp to vdd - 0.8 V and opens it to 1e15 ohm before the ramp. The ramp's operating point then converges by gmin stepping at tt, ss_hot and ff_hot in both modes and at ff_cold with the clock running, and the figures there are the same as before. The planted fault startup_dead, applied to a copy, still fails the startup row on the schematic: 7.2 to 20 us at tt, ss_hot and ff_hot in both modes and at ff_cold in continuous mode. At ff_cold with the clock running that run stopped with "timestep too small" at inp, and ss_cold was not run. At ff_cold in continuous mode the steered reference point now falls back as at ss_cold (the section above), where the nodeset had held it.
+
+Drawn core behind the balanced input chopper
+--------------------------------------------
+
+When the mirror grew to 220 um in 16 fingers, its cascodes to 80 um, the C_c units to 62 um and the input chopper became the block furrow_input_chopper, ``signoff extract signoff/furrow_core.toml furrow_core`` failed on the device counts (13 NMOS in the layout against 27 in the schematic) and on the ports that lacked the chopper's dummies and inverters. We drew the new sizes and the block. The input-side dummies lie in a row above CH1 and the gate-side dummies in a row below it, each in the column of the switch that it serves. The six inverters stand in columns right of the choppers, NMOS below and PMOS in an n-well tied to vdd1, and reach the choppers by spines beside them and Metal4 rails. The dummies and the one-finger inverter devices take odd finger counts, which the script now allows for those units alone. LVS then matched, and DRC found one error, below.
+
+Notch between the 62 um C_c units
+---------------------------------
+
+DRC failed on TM1.b at the joint of the two C_c units. The kit's PCell sets the top plate in from the bottom plate by its via grid, 0.39 um at 60 um but 0.13 um at 62 um, so the two top plates of the abutted units stood 1.46 um apart, and the TopMetal1 join, 10 um in from each side, left two notches of that width against the rule's 1.64 um. The join now spans the plates' whole width.
+
+Input chopper's gate lines unequal between the phases
+-----------------------------------------------------
+
+In the first cut the extracted wiring on switch2 and dummy2 read 26.3 and 36.6 fF against 24.1 and 34.1 fF on switch1 and dummy1. The gate strap that a row lays lowest ran 0.7 um above the tie strap of the row below, and that was phase 2's in every row, while phase 2's rails ran one inverter column further. Each row now stands 2 um clear of the tie below, the two rows of dummies take their gate straps in opposite orders, and the two phases' rails of each kind span the same length. Switch1 and switch2 now read 26.0 and 26.3 fF, dummy1 and dummy2 36.2 and 35.0 fF.
+
+Input current on the extracted core at ff_cold
+----------------------------------------------
+
+On the extracted core (at 0932470) chop_input_current reads -1.66, -0.90, -0.35, -2.61 and +0.02 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, so ff_cold misses the 2.5 nA row, against -0.93, +0.05, +0.10, -1.60 and +1.08 nA on the schematic at the same commit. The wiring of the chopper's gate lines shifts the timing of the dummies' edge against the switches', and the balance is as steep in it as in the dummy inverter's width. With the inverters' columns in other orders, which moved a few fF between the buffer, switch and dummy lines, ff_cold read -2.48, -2.94, -3.42 and -3.73 nA. Less wiring on the buffer line moved it negative in every case, by about 1 nA for 2 to 4 fF. The best of those orders had the two phases' lines unequal by 2.5 fF, so we kept the equal one. This is not fixed. The dummy inverter's width was tuned on the schematic, with no wiring, and wants tuning on the extracted core.
