@@ -21,12 +21,13 @@ XD2N switch2 buffer2 vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 
 * inverse of each phase for its switches' dummies
 * One stage from the phase against the switches' two. Its strength sets how the dummies' turn-on
-* lines up with the switches' turn-off, and the input current is steep in it: with the 1 kohm source
-* it reads -4.2 to +0.3 nA over the corners at 8 um and +0.1 to +3.0 nA at 9 um, so we take 8.5 um.
-XI1P dummy1 s1 vdd vdd sg13_hv_pmos w=8.5u l=0.45u ng=1
-XI1N dummy1 s1 vss vss sg13_hv_nmos w=4.25u l=0.45u ng=1 ; half the PMOS, as in the other gates
-XI2P dummy2 s2 vdd vdd sg13_hv_pmos w=8.5u l=0.45u ng=1
-XI2N dummy2 s2 vss vss sg13_hv_nmos w=4.25u l=0.45u ng=1 ; as phase 1
+* lines up with the switches' turn-off, and the input current is steep in it, about 3 nA a um with
+* the 1 kohm source. The drawn core's gate lines move the timing as much, so we set it on the
+* extracted core: 8.5 um read -2.6 to 0 nA over the corners and 8.9 um reads -1.3 to +1.0 nA.
+XI1P dummy1 s1 vdd vdd sg13_hv_pmos w=8.9u l=0.45u ng=1
+XI1N dummy1 s1 vss vss sg13_hv_nmos w=4.45u l=0.45u ng=1 ; half the PMOS, as in the other gates
+XI2P dummy2 s2 vdd vdd sg13_hv_pmos w=8.9u l=0.45u ng=1
+XI2N dummy2 s2 vss vss sg13_hv_nmos w=4.45u l=0.45u ng=1 ; as phase 1
 
 * switches, straight in phase 1 and crossed in phase 2
 * 54 um gives 85 ohm a switch at ss_hot and vcm = 1.2 V, the kit's series resistance included, so

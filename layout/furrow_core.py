@@ -19,7 +19,7 @@ CH1_GATE_DUMMY = dict(w=27, l=0.45, ng=3, units=1)  # each of its dummies on the
 # its gate drive, each phase alike: PMOS and NMOS of each inverter
 BUFFER = (dict(w=4, l=0.45, ng=1, units=1), dict(w=2, l=0.45, ng=1, units=1))
 DRIVER = (dict(w=16, l=0.45, ng=2, units=1), dict(w=8, l=0.45, ng=2, units=1))
-INVERSE = (dict(w=8.5, l=0.45, ng=1, units=1), dict(w=4.25, l=0.45, ng=1, units=1))
+INVERSE = (dict(w=8.9, l=0.45, ng=1, units=1), dict(w=4.45, l=0.45, ng=1, units=1))
 CH2 = dict(w=18, l=0.45, ng=4, units=1)  # each switch of the output chopper
 M7 = dict(w=2880, l=1, ng=320, units=40)
 M6 = dict(w=480, l=1.25, ng=48, units=6)
