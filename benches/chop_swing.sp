@@ -27,9 +27,11 @@ CL out 0 10p
 * search for the operating point from the output's own level
 .nodeset v(out)={1.0 + 10 * (start - 1.0)}
 
-* A gmin ten times the default keeps the run going at ff_cold, where it stopped with "timestep too
-* small" at inp while CH1's channel charge landed there at an edge. It adds 10 pA a volt at most.
-.option method=gear reltol=1e-4 gmin=1e-11
+* A gmin ten times the default and the trapezoidal method keep the run going at ff_cold, where it
+* stopped with "timestep too small" at inp as a clock edge began. With CH1's dummies, gear stopped
+* there with gmin at 1e-11 and at 1e-10 alike, in one half or the other. The gmin adds 10 pA a volt
+* at most.
+.option method=trap reltol=1e-4 gmin=1e-11
 .control
 set num_threads=1
 * Between the clock's edges the circuit moves slowly, so a 40 ns step limit is enough there.
