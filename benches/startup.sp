@@ -41,7 +41,9 @@ CL out 0 10p
 VSTEER vdd steer 0.8
 RSTEER steer vbp 100meg
 
-.option method=gear reltol=1e-4
+* The trapezoidal method keeps the chopper-mode ramp going at ff_wcs_cold, where gear stopped with
+* "timestep too small" at inp as a clock edge began.
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 
