@@ -1,12 +1,12 @@
 furrow_amp datasheet
 ====================
 
-furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.36 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.1 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V, and in chopper mode an estimated 8.6 nV/rtHz at 1 kHz and 10.4 nV/rtHz at 10 Hz.
+furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 16 uV and its input current within 1.4 nA from a 1 kohm source.
 
 Design
 ------
 
-The amplifier is a two-stage Miller design. A PMOS pair with an NMOS mirror load drives the node n1, and an NMOS common-source stage with a PMOS current source drives the output. The compensation capacitor C_c runs from the output to n1 through the nulling resistor R_z, which is Black's R-C compensation (High Speed CMOS A/D Conversion Techniques, Section 5.3.1C). A constant-gm bias sets every current from an rppd resistor, and R_z is rppd too, so gm6 times R_z holds nearly constant over process and temperature. The gain of ten comes from ten equal rppd units, nine from the output to the inverting input and one from there to the reference pin. In chopper mode two choppers around the first stage move its flicker noise and random offset to the chop frequency (see Chopper mode).
+The amplifier is a two-stage Miller design. A PMOS pair with an NMOS mirror load, both cascoded, drives the node n1, and an NMOS common-source stage with a PMOS current source drives the output. The compensation capacitor C_c runs from the output to n1 through the nulling resistor R_z, which is Black's R-C compensation (High Speed CMOS A/D Conversion Techniques, Section 5.3.1C). A constant-gm bias sets every current from an rppd resistor, and R_z is rppd too, so gm6 times R_z holds nearly constant over process and temperature. The gain of ten comes from ten equal rppd units, nine from the output to the inverting input and one from there to the reference pin. In chopper mode two choppers around the first stage move its flicker noise and random offset to the chop frequency (see Chopper mode).
 
 ::
 
@@ -26,13 +26,13 @@ The amplifier is a two-stage Miller design. A PMOS pair with an NMOS mirror load
      - Contents
      - Current at tt
    * - furrow_bias
-     - constant-gm beta multiplier with K = 4, 3.5 kohm rppd resistor, start-up that lets go near 1 uA of loop current
-     - 51 uA
+     - constant-gm beta multiplier with K = 4, 3.5 kohm rppd resistor, start-up that lets go near 1 uA of loop current, and one branch that makes the cascode gates vcn and vcp
+     - 76 uA
    * - furrow_stage1
-     - PMOS pair of 800 um by 2 um a side on its own well, NMOS mirror of 120 um by 4.5 um, PMOS tail of 12 bias units, the input chopper CH1 and the output chopper CH2
+     - PMOS pair of 800 um by 2 um a side on its own well with PMOS cascodes of 80 um by 0.45 um in the same well, NMOS mirror of 220 um by 4.5 um with NMOS cascodes of 80 um by 0.45 um, PMOS tail of 12 bias units, the balanced input chopper CH1 and the output chopper CH2
      - 299 uA
    * - furrow_stage2
-     - NMOS common source of 480 um by 1.25 um, PMOS source of 40 bias units, C_c of 10.8 pF (two cmim), R_z of 0.67 kohm (rppd)
+     - NMOS common source of 480 um by 1.25 um, PMOS source of 40 bias units, C_c of 11.5 pF (two cmim of 62 um), R_z of 0.67 kohm (rppd)
      - 1005 uA
    * - furrow_clockgen
      - 3.3 V gates that make the break-before-make phases p1 and p2 from clk
@@ -75,7 +75,7 @@ Pins
      - input
      - high for chopper mode, low for continuous mode, 3.3 V CMOS levels
 
-The drawn core has the pins vdd1 (stage 1 supply), vdd2 (stage 2 supply), vss, vbp (bias from furrow_bias), inp, inn, out, and the phases p1 and p2 from furrow_clockgen. The two supply pins are kept apart in the layout so that the output stage's current does not flow in the pair's supply. In furrow_amp both connect to vdd and inn connects to the feedback tap.
+The drawn core has the pins vdd1 (stage 1 supply), vdd2 (stage 2 supply), vss, vbp, vcn and vcp (bias and cascode gates from furrow_bias), inp, inn, out, and the phases p1 and p2 from furrow_clockgen. The two supply pins are kept apart in the layout so that the output stage's current does not flow in the pair's supply. In furrow_amp both connect to vdd and inn connects to the feedback tap.
 
 Operating conditions
 --------------------
@@ -132,90 +132,90 @@ Each row below is judged by ``signoff run signoff/furrow_amp.toml``, the run tha
      - Status
    * - noise_100k
      - at most 12 nV/rtHz
-     - 9.08 nV/rtHz
+     - 9.25 nV/rtHz
      - ss_hot
      - extracted core
      - met
    * - open_loop_gain
      - at least 80 dB
-     - 88.0 dB
+     - 106.4 dB
      - ff_hot, vcm 0.8 V
      - extracted core
      - met
    * - phase_margin
      - at least 55 deg
-     - 57.9 deg
+     - 58.4 deg
      - ff_cold, vcm 1.2 V
      - extracted core
      - met
    * - bandwidth
      - at least 1.5 MHz
-     - 1.73 MHz
+     - 1.63 MHz
      - ss_hot
      - extracted core
      - met
    * - offset_sigma
      - at most 2 mV
-     - 0.27 mV
-     - ff_hot, 30 samples
+     - 0.29 mV
+     - ss_hot, 30 samples
      - extracted core
      - met
    * - startup
      - at most 5 us
-     - 1.64 us
+     - 1.67 us
      - ss_hot
      - extracted core
      - met
    * - supply_current
      - at most 1.5 mA at tt
-     - 1.36 mA
+     - 1.38 mA
      - tt
      - extracted core
      - met
    * - function_typical
      - at most 1 %
-     - 0.28 %
+     - 0.16 %
      - tt
      - extracted core
      - met
    * - function
      - at most 1 %
-     - 0.38 %
+     - 0.21 %
      - ss_hot
      - extracted core
      - met
    * - model_agreement
      - within 15 %
-     - -1.85 %
+     - -3.16 %
      - ff_hot
      - model and extracted core
      - met
    * - model_bandwidth
      - at least 1.5 MHz
-     - 1.70 MHz
+     - 1.60 MHz
      - ss_hot
      - model
      - met
    * - noise_1k (stretch)
      - at most 40 nV/rtHz
-     - 38.3 nV/rtHz
+     - 36.5 nV/rtHz
      - ss_hot
      - extracted core
      - met
    * - gain_error (stretch)
      - within 0.3 %
-     - -0.067 %
+     - -0.0069 %
      - ff_hot
      - extracted core
      - met
    * - gain_error_mismatch (stretch)
      - within 0.3 %
-     - -0.222 %
+     - -0.207 %
      - ff_hot, 30 samples
      - extracted core
      - met
 
-The function rows sweep the ideal output from 0.4 to 2.6 V and take the largest output error as a share of the 2.2 V span. The offset and gain error rows draw the kit's mismatch for every device and resistor unit, with fixed seeds. All of these are continuous mode, with chop low and the clock stopped. noise_1k is met since the mirror went to 4.5 um when the first stage was redrawn for the chopper mode, and it is 38.8 nV/rtHz at the crossed corner ss_bcs_hot.
+The function rows sweep the ideal output from 0.4 to 2.6 V and take the largest output error as a share of the 2.2 V span. The offset and gain error rows draw the kit's mismatch for every device and resistor unit, with fixed seeds. All of these are continuous mode, with chop low and the clock stopped. noise_1k is met since the mirror went to 4.5 um when the first stage was redrawn for the chopper mode, and the cascoded stage took it from 38.3 to 36.5 nV/rtHz. The crossed corners are in results/crossings.txt.
 
 Curves
 ------
@@ -243,9 +243,9 @@ Changes from Black's design
 
 Black's converter array was built in a 10 um metal-gate CMOS process on a 10 V supply (Section 6.3). We carry his R-C compensation into a 3.3 V process with a 3.0 V worst supply, and three things change.
 
-**Supply and headroom.** At 3.0 V there is no room for cascodes, so both stages are simple. The input common mode of 0.8 to 1.2 V sits near the low rail, which calls for a PMOS pair. Its wells are tied to the tail so that it has no body effect and keeps its headroom at 1.2 V, as Black does for his source follower (Section 5.1.2). The output must swing from 0.4 to 2.6 V, so M6 and M7 run in moderate inversion with vdsat under 0.27 V and 0.20 V at the fast and hot corner. The second stage takes 1000 uA, which keeps gm6 and the second pole high enough for the phase margin at ff_cold, where the unity-gain frequency is highest, with the choppers in the loop.
+**Supply and headroom.** At 3.0 V the second stage has no room for a cascode. The first stage has one at the pair and one at the mirror, which the chopper mode's precision needs (see Chopper mode), and at vcm = 0.8 V and ff_hot they leave the pair and the cascodes 0.10 V or more over their vdsat. The input common mode of 0.8 to 1.2 V sits near the low rail, which calls for a PMOS pair. Its wells are tied to the tail so that it has no body effect and keeps its headroom at 1.2 V, as Black does for his source follower (Section 5.1.2). The output must swing from 0.4 to 2.6 V, so M6 and M7 run in moderate inversion with vdsat under 0.27 V and 0.20 V at the fast and hot corner. The second stage takes 1000 uA, which keeps gm6 and the second pole high enough for the phase margin at ff_cold, where the unity-gain frequency is highest, with the choppers in the loop.
 
-**The input pair for thermal and flicker noise.** In Black's noise analysis (Section 5.7, Eqs. 5.62 to 5.67) the thermal term of each device goes as 1/gm and the flicker term as 1/(WL). The 100 kHz figure is set by gm1, so the pair runs at 150 uA a side in moderate inversion (gm/Id near 10) for 1.56 mS at tt. The 1 kHz figure is set by area, so each side is 800 um by 2 um. Black suggests a PMOS load under an NMOS driver for low flicker noise (Eq. 5.67), but our input range needs the PMOS pair, so the NMOS mirror carries the heavier flicker noise. We made it 120 um by 4.5 um, and a longer mirror would put its pole too close to the unity-gain frequency. The mirror still gives most of the noise power at 1 kHz in continuous mode, and chopper mode removes it.
+**The input pair for thermal and flicker noise.** In Black's noise analysis (Section 5.7, Eqs. 5.62 to 5.67) the thermal term of each device goes as 1/gm and the flicker term as 1/(WL). The 100 kHz figure is set by gm1, so the pair runs at 150 uA a side in moderate inversion (gm/Id near 10) for 1.56 mS at tt. The 1 kHz figure is set by area, so each side is 800 um by 2 um. Black suggests a PMOS load under an NMOS driver for low flicker noise (Eq. 5.67), but our input range needs the PMOS pair, so the NMOS mirror carries the heavier flicker noise. We made it 220 um by 4.5 um, wide so that its gate voltage sits on M6's, and a longer mirror would put its pole too close to the unity-gain frequency. The mirror still gives most of the noise power at 1 kHz in continuous mode, and chopper mode removes it.
 
 **R_z from rppd.** Black generates the nulling resistance with a triode MOS whose gate bias makes its R_ds track 1/gm of the driver (Fig. 5.13, Eqs. 5.37 and 5.38). At 3.3 V such a device has little overdrive to spare, and its resistance would move with n1 and the output. We use an rppd strip of 4 um by 10 um instead. The constant-gm bias makes gm6 inversely proportional to its own rppd resistor, so gm6 times R_z is a ratio of two rppd values and device sizes, which the next section shows over the corners. Black places the zero atop the second pole with r_f = (C_L + C_f)/(gm2 C_f) (Eq. 5.33). In unity gain the pair's gates add about 3 pF to the 10 pF load, which gives about 0.3 kohm. We take twice that, which moves the zero into the left half plane near 28 MHz at tt, close to the unity-gain frequency, where its phase lead holds the margin at ff_cold. C_c is cmim, which the kit models with no voltage coefficient and 3.6 ppm/K, so in simulation the zero does not move with the output level as Black warns it would with a diffused bottom plate.
 
@@ -411,17 +411,19 @@ Chopper mode
 
 Chopper mode removes the first stage's flicker noise and its random offset, which set the noise below about 20 kHz and the untrimmed offset in continuous mode. The mode pin chop selects it, and the chip supplies the chop clock on clk. In continuous mode the amplifier is the one described above, and every row of the specification is met there.
 
-The first stage is built as two half-circuits. M1's drain is wired to M3's drain (node left) and M2's to M4's (node right). The input chopper CH1 swaps inp and inn at the pair's gates, and the output chopper CH2 joins left to the mirror's gates g and right to n1 in phase 1, and the reverse in phase 2. M3 and M4 therefore take turns as the mirror's diode, and the input's signal always reaches n1 with one sign. The pair's and the mirror's flicker noise and offset reach n1 with a sign that flips every half period, so they move to the chop frequency and its odd harmonics. No switch carries DC current. The signal is at baseband from n1 on, so C_c, R_z and the second stage are those of continuous mode.
+The first stage is built as two half-circuits. M1's drain reaches the node left through its cascode M1C, and M3's drain reaches it through M3C. M2, M2C, M4 and M4C do the same at right. The input chopper CH1 swaps inp and inn at the pair's gates, and the output chopper CH2 joins left to the mirror's gates g and right to n1 in phase 1, and the reverse in phase 2. M3 and M4 therefore take turns as the mirror's diode, which closes over its own cascode, and the input's signal always reaches n1 with one sign. The pair's and the mirror's flicker noise and offset reach n1 with a sign that flips every half period, so they move to the chop frequency and its odd harmonics. No switch carries DC current. The signal is at baseband from n1 on, so C_c, R_z and the second stage are those of continuous mode.
 
 ::
 
-               CH1                          CH2
-   inp --x--+-- gate_right (M2)    left  (M1, M3 drains) --x--+-- g  (gates of M3, M4)
-         \/ |                                               \/ |
-   inn --x--+-- gate_left  (M1)    right (M2, M4 drains) --x--+-- n1 (to M6)
-          p1 p2                                            p1 p2
+               CH1                                    CH2
+   inp --x--+-- gate_right (M2)    left  (M1C, M3C drains) --x--+-- g  (gates of M3, M4)
+         \/ |                                                 \/ |
+   inn --x--+-- gate_left  (M1)    right (M2C, M4C drains) --x--+-- n1 (to M6)
+          p1 p2                                              p1 p2
 
-Both choppers are four NMOS switches at minimum length (furrow_chopper). CH1 is 54 um wide, 85.1 ohm a switch at ss_hot and vcm = 1.2 V with the kit's series resistance (switch bench, CI run), so its two switches in the input path add 1.95 nV/rtHz. CH2 is 18 um wide, 68 ohm at ff_cold, and adds about 70 fF to each of g and n1. furrow_clockgen makes the two phases from clk with 3.3 V gates: a NAND gates the clock with chop, two NOR gates each drive their phase line, and each phase is sensed at its line and holds the other back through an rppd and cmim delay.
+The cascodes hold the pair's drains at one voltage and the mirror's drains at another, whichever side is on g and whichever on n1. V(g) - V(n1) then falls across the cascodes, and what reaches the chopped devices is that difference over each cascode's gain. M3 and M4 are 220 um wide, so that their gate voltage g sits on M6's gate voltage n1 (g_to_n1, -1.8 to +7.6 mV over the corners and both vcm), which also shrinks the charge that CH2 carries between g and n1 at each edge. The PMOS cascodes sit in the pair's well with their bulk on the tail. One 25 uA branch in furrow_bias makes both cascode gates: an NMOS diode at M3C's current density over an rppd string to vss, with vcn at the diode and vcp at a tap of the string (0.19 V at ss_cold to 0.30 V at ff_hot on the schematic).
+
+CH2 is four NMOS switches of 18 um at minimum length (furrow_chopper), 68 ohm at ff_cold, adding about 70 fF to each of g and n1. CH1 is furrow_input_chopper: four NMOS switches of 54 um, 85.1 ohm a switch at ss_hot and vcm = 1.2 V with the kit's series resistance (switch bench, CI run), so its two switches in the input path add 1.95 nV/rtHz. Beside each switch stands a dummy of 40 um with both ends on its input and one of 27 um with both ends on its pair gate. Two inverters inside the block drive each phase's switches, and one inverter of 8.9 um drives its dummies, so that the dummies turn on as the switches turn off and take up the channel charge that would otherwise be pumped from inp to inn (see DC precision). furrow_clockgen makes the two phases from clk with 3.3 V gates: a NAND gates the clock with chop, two NOR gates each drive their phase line, and each phase is sensed at its line and holds the other back through an rppd and cmim delay.
 
 Pins and clock
 ~~~~~~~~~~~~~~
@@ -449,13 +451,13 @@ Pins and clock
      - Source
    * - Frequency
      - 200 kHz to 1 MHz
-     - design. The rows run at 500 kHz, and 200 kHz and 1 MHz were not simulated
+     - design. The rows run at 500 kHz. ``make chop_precision`` runs the offset and the input current at 200 kHz and 1 MHz too
    * - Levels
      - vss and vdd
      - design. The benches drive clk and chop through 1 kohm with 2 ns edges
    * - Gap between p1 and p2, both under 1.0 V
-     - 3.2 ns (ff_cold) to 6.0 ns (ss_hot)
-     - clockgen bench, schematic, CI run
+     - 3.21 ns (ff_cold) to 6.02 ns (ss_hot), held between 2 and 10 ns
+     - clock_gap and clock_gap_max, clockgen bench, schematic, CI run
    * - Edges of p1 and p2 into both choppers
      - under 0.7 ns, 10 to 90 %
      - clockgen bench, schematic
@@ -463,7 +465,7 @@ Pins and clock
      - 2.2 uA at tt
      - clockgen bench, schematic
 
-The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running, and the output moves by at most 0.0004 uV at every corner (results/continuous_clock.txt, extracted core).
+The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running (results/continuous_clock.txt, extracted core).
 
 Figures in chopper mode
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -482,63 +484,81 @@ These rows are the project's own, in signoff/furrow_amp.toml beside the locked o
      - Status
    * - chop_phase_margin (phase 2)
      - at least 55 deg
-     - 57.9 deg
+     - 58.3 deg
      - ff_cold, vcm 1.2 V
      - extracted core
      - met
    * - chop_function
      - at most 1 %
-     - 0.70 %
+     - 0.54 %
      - ss_hot
      - extracted core
      - met
    * - chop_offset_sigma
      - at most 20 uV
-     - 3.05 uV
-     - ss_hot, 10 samples
+     - 1.25 uV
+     - ff_cold, 10 samples
      - extracted core
      - met
    * - chop_offset_mean
-     - printed
-     - -121 to -350 uV
-     - tt, ss_hot and ff_cold, 10 samples
+     - within 20 uV
+     - 15.5 uV
+     - ss_hot, 10 samples
      - extracted core
-     - printed
+     - met
+   * - chop_input_current
+     - within 2.5 nA
+     - -1.32 nA
+     - ff_cold, mismatch off
+     - extracted core
+     - met
    * - chop_noise_1k
      - at most 12 nV/rtHz
-     - 8.55 nV/rtHz
+     - 8.79 nV/rtHz
      - ss_hot
      - extracted core, estimate from .noise
      - met
    * - chop_noise_10
      - at most 15 nV/rtHz
-     - 10.4 nV/rtHz
+     - 8.79 nV/rtHz
      - ss_hot
      - extracted core, estimate from .noise
      - met
    * - chop_supply_current
      - at most 1.5 mA at tt
-     - 1.36 mA
+     - 1.38 mA
      - tt
      - extracted core
      - met
    * - chop_startup
      - at most 5 us
-     - 2.27 us
+     - 2.28 us
      - ss_hot
      - extracted core
      - met
+   * - clock_gap
+     - 2 to 10 ns
+     - 3.21 ns
+     - ff_cold
+     - schematic
+     - met
+   * - clock_gap_max
+     - at most 10 ns
+     - 6.02 ns
+     - ss_hot
+     - schematic
+     - met
    * - chop_ripple
      - printed
-     - 88 to 97 mV peak to peak
+     - 32.4 to 38.6 mV peak to peak
      - tt, 10 samples
      - extracted core
      - printed
-   * - clock_gap
+   * - g_to_n1
      - printed
-     - 3.21 to 6.04 ns
-     - ff_cold to ss_hot
-     - schematic
+     - -1.8 to +7.6 mV
+     - every corner, vcm 0.8 and 1.2 V
+     - extracted core
      - printed
    * - ch1_resistance
      - printed
@@ -547,10 +567,10 @@ These rows are the project's own, in signoff/furrow_amp.toml beside the locked o
      - schematic
      - printed
 
-What chopping removes and what it leaves
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+DC precision
+~~~~~~~~~~~~
 
-Chopping removes the spread of the offset over mismatch. offset_sigma is 0.27 mV in continuous mode and chop_offset_sigma 3.05 uV in chopper mode. It does not remove the systematic offset (design review, C1). g sits at Vgs3 and n1 at Vgs6, about 0.1 V apart at tt, and the side whose drain is on n1 is always the side that the input drives, so the drain-voltage error keeps its sign in both phases. The charge that the drain nodes carry between g and n1 at each edge moves it too. The mean over the mismatch samples is that systematic offset.
+Chopping removes the spread of the offset over mismatch. offset_sigma is 0.29 mV in continuous mode and chop_offset_sigma 1.25 uV in chopper mode. It does not by itself remove an offset that keeps its sign in both phases (design review, C1), and before the precision work the core had two. With g at Vgs3 and n1 at Vgs6, about 0.1 V apart, the side whose drain sat on n1 was always the side that the input drove, so the drain-voltage error kept its sign (228 uV at tt). And the input chopper pumped its channel charge from inp to inn at every edge, 12 to 43 nA at 500 kHz out of inp, which through the 1 kohm source and the 0.8 kohm at fb moved the offset by about 1.9 uV a nA. The mean offset was then -121 to -350 uV over tt, ss_hot and ff_cold. The cascodes and the wider mirror take the first term under 1 uV, and the balanced input chopper takes the current to about a nA.
 
 .. list-table::
    :header-rows: 1
@@ -562,29 +582,101 @@ Chopping removes the spread of the offset over mismatch. offset_sigma is 0.27 mV
      - continuous mode, mismatch off (uV)
      - continuous mode, sigma of 30 samples (uV)
    * - tt
-     - -194.7
-     - 2.50
-     - -220
-     - 261
+     - 9.8
+     - 1.07
+     - -0.4
+     - 289
    * - ss_hot
-     - -349.8
-     - 3.05
-     - -318
-     - 267
+     - 15.5
+     - 0.88
+     - 0.0
+     - 293
    * - ff_cold
-     - -121.3
-     - 2.43
-     - -189
-     - 252
+     - 0.3
+     - 1.25
+     - -0.9
+     - 280
 
-The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI run, and the continuous columns are offset_sigma of the same run and the offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0``), all on the extracted core. At every corner the mean in chopper mode is of the same size as the continuous mode's offset with mismatch off, so chopping leaves it where it was.
+The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI run, and the continuous columns are offset_sigma of the same run and the offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0``), all on the extracted core.
 
-Chopping removes the pair's and the mirror's flicker noise, which is most of the noise below 20 kHz. It leaves their white noise and the noise of everything outside the choppers: the tail, CH1, the second stage, the bias and the feedback network. At 10 Hz the largest of those at ss_hot are the bias's PMOS diode (flicker noise through vbp into the tail and M7) and R_g.
+``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, on the extracted core (results/chop_precision.txt). The input current is positive into inp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - offset at 200 kHz / 500 kHz / 1 MHz (uV)
+     - input current at 200 kHz / 500 kHz / 1 MHz (nA)
+     - input current with 10 pF on inp, 500 kHz (nA)
+   * - tt
+     - 3.7 / 9.9 / 20.2
+     - -0.25 / -0.64 / -1.28
+     - -2.4
+   * - ss_cold
+     - 4.3 / 11.8 / 24.2
+     - -0.06 / -0.15 / -0.31
+     - -7.5
+   * - ss_hot
+     - 6.3 / 15.6 / 31.3
+     - +0.12 / +0.27 / +0.49
+     - -9.6
+   * - ff_cold
+     - -0.4 / 0.4 / 1.6
+     - -0.53 / -1.32 / -2.65
+     - +1.3
+   * - ff_hot
+     - 2.5 / 7.3 / 15.2
+     - +0.41 / +1.00 / +1.94
+     - -8.1
+
+Both figures scale with the clock, so what is left is charge moved at each edge. The input current accounts for under 3 uV of the offset at 500 kHz. The rest, up to 15 uV at ss_hot, scales with the clock too, and we think it is mostly the charge that CH2 and the drain nodes carry at each edge (design review, P3). The mean offset at 1 MHz therefore exceeds 20 uV at three corners. At 500 kHz the mean stays within the 20 uV that we hold. The balance of the input chopper is set by the timing of the dummies' edge against the switches', not by the impedances on each side, so it holds for the 1 kohm source that the rows use but not for every source. With 10 pF on inp beside the 1 kohm the current reads -9.6 to +1.3 nA over the corners, about 18 uV of offset at worst. Holding the balance for any source is open work (doc/failures.rst).
+
+Each clock edge gives a spike at the input pin and at the output. The chip's input and its filter must take them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - inp, peak to peak (mV)
+     - inp, width at each edge (ns)
+     - out, peak to peak (mV)
+     - out, width at each edge (ns)
+   * - tt
+     - 324
+     - 1.3
+     - 32.7
+     - 11.7
+   * - ss_cold
+     - 270
+     - 1.4
+     - 25.3
+     - 15.4
+   * - ss_hot
+     - 239
+     - 1.7
+     - 25.2
+     - 17.2
+   * - ff_cold
+     - 397
+     - 1.1
+     - 40.7
+     - 8.2
+   * - ff_hot
+     - 288
+     - 1.4
+     - 27.6
+     - 9.4
+
+They come from the chop_input_current bench at 500 kHz with the 1 kohm source and mismatch off, on the extracted core (results/chop_precision.txt), over its last period. The width is the time a node spends more than a tenth of its peak to peak away from its average, for each edge. The spikes are the same at 200 kHz and 1 MHz. Before the precision work they were 0.3 to 0.7 V at inp and 65 to 113 mV at the output.
+
+What the cascodes cost and bought. They cost 1.9 deg of phase margin at ff_cold on the schematic (1.6 at the pair side and 0.24 at the mirror side), and the mirror widened to 220 um cost more. C_c went from 10.8 to 11.5 pF to pay for both, which leaves 58.3 deg at ff_cold on the extracted core and takes the bandwidth at ss_hot from 1.73 to 1.63 MHz. noise_100k rose from 9.08 to 9.25 nV/rtHz at ss_hot, most of it from the wider mirror, and the bias takes 25 uA more. In return the drain-voltage error is gone in both modes: the continuous-mode offset with mismatch off is under 1 uV in size at every corner, against -0.16 to -0.39 mV before, the open-loop gain is 106 dB at worst against 88 dB, and noise_1k fell from 38.3 to 36.5 nV/rtHz.
 
 Ripple
 ~~~~~~
 
-The removed offset becomes a square wave at the chop frequency, about ten times the random offset at the output. On top of it each clock edge gives a glitch of a few tens of nanoseconds. When CH2 swaps the drain nodes, the node that sat at g is joined to n1 and carries its charge there, and CH2's own channel charge lands on n1 and g. At gain 10 the output ripple over one period is 88 to 97 mV peak to peak at tt (chop_ripple, 10 mismatch samples), nearly all of it the glitches, which settle within about 20 ns of each edge. The IP does not filter the ripple. The chip must filter it where the signal is digitised, with a sinc decimator that has a notch at the chop frequency or an anti-alias filter well under it, and the converter's input must accept the glitches' swing.
+Each clock edge gives a glitch at the output, and the offset that chopping removes becomes a square wave at the chop frequency, about ten times the random offset. When CH2 swaps the drain nodes, the node that sat at g is joined to n1 and carries its charge there, and CH2's own channel charge lands on n1 and g. At gain 10 the output ripple over one period is 32.4 to 38.6 mV peak to peak at tt (chop_ripple, 10 mismatch samples), nearly all of it the glitches, which settle within about 20 ns of each edge. Before the cascodes it was 88 to 97 mV. The IP does not filter the ripple. The chip must filter it where the signal is digitised, with a sinc decimator that has a notch at the chop frequency or an anti-alias filter well under it, and the converter's input must accept the glitches' swing.
 
 Noise
 ~~~~~
@@ -593,7 +685,7 @@ Noise
 
    Input-referred noise at gain 10 in continuous mode and in chopper mode with a 500 kHz clock, at tt, ss_hot and ff_cold. Chopper mode is an estimate from .noise, as described below.
 
-The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise on the whole amplifier in each static phase. It splits the devices by the nets on their terminals, since the extracted core renumbers them: a device with a terminal on left or right is inside the choppers (the pair, the mirror and CH2), and every other device is outside. The shares inside are modulated by the square wave, S(f) = sum over odd k up to 101 of (2 / (k pi))^2 [S_in(abs(f - k f_chop)) + S_in(f + k f_chop)], plus the white remainder beyond the last k, and the shares outside are added unchanged (design review, C3). The two phases' powers are averaged. ``make chop_noise`` writes the estimate from 0.1 Hz to 10 MHz at the five corners beside continuous mode (results/chop_noise.txt).
+The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise on the whole amplifier in each static phase. It splits the devices by the nets on their terminals, since the extracted core renumbers them. The chopped nodes are left and right and every net that a device's channel joins to one of them, other than g and n1 beyond CH2, so the pair, the mirror, their cascodes and CH2 are inside the choppers and every other device is outside. The shares inside are modulated by the square wave, S(f) = sum over odd k up to 101 of (2 / (k pi))^2 [S_in(abs(f - k f_chop)) + S_in(f + k f_chop)], plus the white remainder beyond the last k, and the shares outside are added unchanged (design review, C3). The two phases' powers are averaged. ``make chop_noise`` writes the estimate from 0.1 Hz to 10 MHz at the five corners beside continuous mode (results/chop_noise.txt).
 
 .. list-table::
    :header-rows: 1
@@ -603,24 +695,24 @@ The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise 
      - 10 Hz, chopper (estimate) / continuous (nV/rtHz)
      - 1 kHz, chopper (estimate) / continuous (nV/rtHz)
    * - tt
-     - 7.75 / 346
-     - 6.69 / 30.2
+     - 6.85 / 333
+     - 6.85 / 28.8
    * - ss_cold
-     - 6.66 / 295
-     - 5.97 / 25.7
+     - 6.11 / 285
+     - 6.11 / 24.6
    * - ss_hot
-     - 10.4 / 437
-     - 8.55 / 38.3
+     - 8.79 / 421
+     - 8.79 / 36.5
    * - ff_cold
-     - 6.16 / 281
-     - 5.32 / 24.2
+     - 5.45 / 271
+     - 5.45 / 23.2
    * - ff_hot
-     - 10.3 / 416
-     - 7.71 / 36.1
+     - 7.92 / 402
+     - 7.92 / 34.5
 
 The figures come from ``make chop_noise`` on the extracted core, and the chopper-mode rows of the CI run read the same bench.
 
-Below about 1 Hz the chopper-mode estimate rises again, to 84 nV/rtHz at ss_hot and 96 nV/rtHz at ff_hot at 0.1 Hz, from the flicker noise outside the choppers.
+Down to 0.1 Hz the chopper-mode estimate stays within 0.4 nV/rtHz of its 10 Hz level at every corner (9.0 nV/rtHz at ss_hot). Before the cascodes it rose to 84 nV/rtHz at ss_hot at 0.1 Hz, from the bias's flicker noise through vbp into the tail and M7. The cascoded stage no longer passes it on, and we have not traced which of the changes removed it.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -633,13 +725,13 @@ Supply current
      - Current (mA)
      - Source
    * - continuous
-     - 1.36
+     - 1.381
      - supply_current, CI run
    * - chopper, 500 kHz
-     - 1.36
+     - 1.384
      - chop_supply_current, CI run
 
-The clock generator draws about 2 uA at 500 kHz, and the switches' gate charge a few uA more.
+The clock generator draws about 2 uA at 500 kHz, and the switches' and dummies' gate charge and CH1's inverters about 1 uA more.
 
 Verilog-A model
 ---------------
@@ -648,7 +740,7 @@ model/furrow_amp.va stands for furrow_bias and furrow_core together (pins vdd, v
 
 The model bench (``python3 model/bench.py``, a command bench in signoff/furrow_amp.toml) fills every parameter from simulations of the blocks at the corner it is given. It holds the core and bias at their operating point with the loop closed at DC only, drives the input, n1 and the output in turn with the other two held at AC ground, and reads the admittances at 10 Hz (gm and output resistances) and 1 MHz (capacitances, C_c and R_z). The noise comes from .noise on the same circuit at 10 Hz, 1 kHz and 100 kHz, which fixes the white level, the 1/f coefficient and its exponent. The output stage's currents come from an overdriven operating point, and the swing from a DC sweep of the gain-10 amplifier. The bench then runs the closed_loop and noise benches on the transistors and on the model, each run by itself.
 
-R_z in the model is the effective series resistance of the compensation branch at 1 MHz, 716 ohm at tt against 655 ohm for the branch alone. The output also reaches n1 through M7's gate-drain capacitance, the bias line and the tail, and the model folds that path into R_z.
+R_z in the model is the effective series resistance of the compensation branch at 1 MHz, which is not the branch's own resistance (656 ohm at tt). The output also reaches n1 through M7's gate-drain capacitance, the bias line and the tail, and the model folds that path into R_z.
 
 .. list-table::
    :header-rows: 1
@@ -662,47 +754,47 @@ R_z in the model is the effective series resistance of the compensation branch a
      - 100 kHz, model / transistors (nV/rtHz)
      - gm1 (mS)
    * - tt
-     - 2.295
-     - 2.329
-     - -1.47 %
-     - 30.19 / 30.19
-     - 7.107 / 7.107
-     - 1.553
+     - 2.146
+     - 2.202
+     - -2.55 %
+     - 28.81 / 28.81
+     - 7.222 / 7.222
+     - 1.554
    * - ss_cold
-     - 1.997
-     - 2.025
-     - -1.36 %
-     - 25.71 / 25.71
-     - 6.306 / 6.306
-     - 1.506
+     - 1.869
+     - 1.914
+     - -2.35 %
+     - 24.57 / 24.57
+     - 6.403 / 6.403
+     - 1.507
    * - ss_hot
-     - 1.705
-     - 1.732
-     - -1.57 %
-     - 38.27 / 38.27
-     - 9.084 / 9.084
+     - 1.595
+     - 1.634
+     - -2.37 %
+     - 36.51 / 36.51
+     - 9.251 / 9.251
      - 1.291
    * - ff_cold
-     - 3.193
-     - 3.243
-     - -1.52 %
-     - 24.23 / 24.23
-     - 5.658 / 5.659
-     - 1.893
+     - 2.979
+     - 3.073
+     - -3.06 %
+     - 23.17 / 23.17
+     - 5.740 / 5.741
+     - 1.895
    * - ff_hot
-     - 2.650
-     - 2.700
-     - -1.85 %
-     - 36.14 / 36.14
-     - 8.225 / 8.225
-     - 1.586
+     - 2.472
+     - 2.552
+     - -3.16 %
+     - 34.54 / 34.54
+     - 8.372 / 8.372
+     - 1.587
 
-The model's bandwidth is 1.4 to 1.9 % under the transistors' at every corner, within the specification's 15 %. Its noise agrees at 1 kHz and 100 kHz by construction, because the fit passes through those points. The figures come from the model bench in the CI run.
+The model's bandwidth is 2.3 to 3.2 % under the transistors' at every corner, within the specification's 15 %. Its noise agrees at 1 kHz and 100 kHz by construction, because the fit passes through those points. The figures come from the model bench in the CI run.
 
 Long records
 ~~~~~~~~~~~~
 
-``make model_records`` runs the model bench at the five corners and then the long records on the filled models (model/records.py). The results are in results/model_noise.txt and results/model_distortion.txt. Each record also runs on the transistors, so that the model's share is plain. The transistor distortion run takes several minutes, so it is made at tt alone.
+``make model_records`` runs the model bench at the five corners and then the long records on the filled models (model/records.py). The records below were made on the core before the cascodes and the balanced input chopper, and were not rerun. The results are in results/model_noise.txt and results/model_distortion.txt. Each record also runs on the transistors, so that the model's share is plain. The transistor distortion run takes several minutes, so it is made at tt alone.
 
 The noise spectrum runs from 0.1 Hz to 10 MHz. Integrated over 0.1 Hz to 1 MHz, the input-referred noise of the model is 7.78 uV rms at tt and 9.93 uV rms at ss_hot, against 7.80 and 9.98 uV rms on the transistors. These records are continuous mode. The model reads 6 % low at 0.1 Hz, where the transistors' flicker noise is a little steeper than the fitted exponent, and up to 8 % low at 10 MHz, where the second stage's noise shows on the transistors and not in the model.
 
@@ -713,11 +805,11 @@ Layout
 
 .. figure:: furrow_core_layout.png
 
-   furrow_core as drawn by layout/furrow_core.py, 377 um by 143 um.
+   furrow_core as drawn by layout/furrow_core.py, 449 um by 206 um.
 
-From left to right the core holds the input spines, stage 1, the n1 and bias spines with R_z beneath them, stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, the input chopper, the output chopper, the mirror, the pair and the tail. The pair is drawn as 8 units a side in common centroid, in four rows with a dummy at each row end, and the mirror as 4 units a side in the order ABBAABBA with a dummy at each end. The phase lines p1 and p2 run from the choppers' gate straps to two spines of their own to the right of the choppers, so that they cross no input, g or n1 wire, and the tie strap of each chopper row lies between its switches and the row above as a grounded shield. ``signoff run signoff/furrow_core.toml`` finds no DRC error and an LVS match, and holds the phase margin after extraction at tt (66.3 deg), ss_hot (72.1 deg) and ff_cold (57.9 deg) in continuous mode. The kit's extraction rules count poly capacitance over every gate as well, so the extracted figures are slightly pessimistic. No antenna check is run.
+From left to right the core holds the input spines, stage 1, the spines of the cascodes' sources, of vcp and vcn and of n1 and the bias with R_z beneath them, then stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, CH1's gate-side dummies, CH1, its input-side dummies, the output chopper, the mirror and its cascodes, the pair's cascodes and the pair in the pair's own n-well, and the tail. CH1's inverters stand in columns to the right of the choppers, NMOS below and PMOS in an n-well on vdd1, drawn alike for the two phases. The pair is drawn as 8 units a side in common centroid, in four rows with a dummy at each row end, the mirror as 4 units a side in the order ABBAABBA with a dummy at each end, and each cascode as 2 units a side, ABBA, with end dummies. The phase lines p1 and p2 and CH1's own gate lines run on spines to the right of the choppers, so that they cross no input, g or n1 wire, and vcn and vcp run down the far side of stage 1, away from them. ``signoff run signoff/furrow_core.toml`` finds no DRC error and an LVS match, and holds the phase margin after extraction in continuous mode (see the README for the figures of the CI run). The kit's extraction rules count poly capacitance over every gate as well, so the extracted figures are slightly pessimistic. No antenna check is run.
 
 What is open
 ------------
 
-The bias, the clock generator and the feedback network are not drawn, so their wiring parasitics are estimated as wire loads on vbp, the feedback tap and the phase lines. The clock rates of 200 kHz and 1 MHz, the clock generator's mismatch, and chopper-mode noise from a periodic noise analysis were not simulated. The planted fault mirror_diode_kept is not caught by chop_phase_margin and stays as a listed miss. Everything still open is listed in signoff/pending, which CI prints.
+The bias, the clock generator and the feedback network are not drawn, so their wiring parasitics are estimated as wire loads on vbp, the feedback tap and the phase lines. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches 9.6 nA at ss_hot. The mean offset exceeds 20 uV at 1 MHz at three corners. The clock generator's mismatch and chopper-mode noise from a periodic noise analysis were not simulated. Everything still open is listed in signoff/pending, which CI prints.

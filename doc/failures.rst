@@ -120,7 +120,7 @@ Dummies driven by the opposite phase made it worse (-60 and -72 nA with 1 kohm, 
 Operating points with the balanced input chopper
 ------------------------------------------------
 
-With the balanced input chopper in the stage, ngspice's operating-point search failed on the schematic in cases that ran before: unity_loop at ff_cold in phase 2 (both vcm), open_loop at tt and ff_cold at vcm = 0.8 V, and offset at ff_cold, each with "Transient op failed, timestep too small". On the same code without the new chopper, open_loop at ff_cold and vcm = 1.2 V and chop_startup at ff_cold already failed the same way. Replacing the input-side dummies by capacitors made the unity_loop case converge, but nodesets on the chopper's inner nodes and gates, nodesets on inp, other finger counts of the dummies, and gminsteps = 30 each moved the failures to other cases instead of removing them. We have not found the cause, and this is not fixed.
+With the balanced input chopper in the stage, ngspice's operating-point search failed on the schematic in cases that ran before: unity_loop at ff_cold in phase 2 (both vcm), open_loop at tt and ff_cold at vcm = 0.8 V, and offset at ff_cold, each with "Transient op failed, timestep too small". On the same code without the new chopper, open_loop at ff_cold and vcm = 1.2 V and chop_startup at ff_cold already failed the same way. Replacing the input-side dummies by capacitors made the unity_loop case converge, but nodesets on the chopper's inner nodes and gates, nodesets on inp, other finger counts of the dummies, and gminsteps = 30 each moved the failures to other cases instead of removing them. We have not found the cause. On the extracted core every operating point of the rows converges (every bench at its rows' corners, ``signoff sim`` at 91027ae), as in CI, so the schematic's failures stay open as a note here and gate nothing.
 
 Mirror drains at the edge of triode with the first cascode bias
 ----------------------------------------------------------------
@@ -140,7 +140,7 @@ Widening M3 and M4 from 120 um to 220 um at 4.5 um puts g within 8 mV of n1 at e
 Operating point lost on the schematic with the cascodes
 -------------------------------------------------------
 
-With the cascodes in, the schematic's operating-point search fails at some corners and falls back to a transient operating point, which is wrong in the open-loop deck (its 1 GH inductor does not settle) and dead in the startup deck's reference point. On the schematic at 0b6981c open_loop lost ss_cold and ff_cold at both vcm and tt at 0.8 V in one run and other corners in another, unity_loop lost three of twenty runs, and startup's reference point falls back at ss_cold in both modes and at ff_cold in continuous mode, which then reads 20 us. Nodesets on stage 1's nodes, on vcn and vcp and on the clock generator's inner nodes, rshunt, more gmin or source steps and leaving out noopiter each moved the failures from corner to corner without removing them. With p1 and p2 held by ideal sources, and the clock generator still in the circuit but not driving the switches, all twenty operating points of the open-loop circuit (five corners, two vcm, two phases) converge. The search fails through the clock generator's drive of the switch gates, then. This is not fixed. The schematic at fdb3691, before the cascodes, already lost open_loop at ss_cold.
+With the cascodes in, the schematic's operating-point search fails at some corners and falls back to a transient operating point, which is wrong in the open-loop deck (its 1 GH inductor does not settle) and dead in the startup deck's reference point. On the schematic at 0b6981c open_loop lost ss_cold and ff_cold at both vcm and tt at 0.8 V in one run and other corners in another, unity_loop lost three of twenty runs, and startup's reference point falls back at ss_cold in both modes and at ff_cold in continuous mode, which then reads 20 us. Nodesets on stage 1's nodes, on vcn and vcp and on the clock generator's inner nodes, rshunt, more gmin or source steps and leaving out noopiter each moved the failures from corner to corner without removing them. With p1 and p2 held by ideal sources, and the clock generator still in the circuit but not driving the switches, all twenty operating points of the open-loop circuit (five corners, two vcm, two phases) converge. The search fails through the clock generator's drive of the switch gates, then. While the clock generator's logic collapses under gmin stepping, the switches are off and the pair's gates, g and n1 float, and rshunt at 1e12 ohm makes the search converge more often (25 to 27 of 30 cases) without making it sure. On the extracted core every operating point of the rows converges, so this stays a note on the schematic only. The schematic at fdb3691, before the cascodes, already lost open_loop at ss_cold.
 
 Start-up ramp from a nodeset made for the running circuit
 ----------------------------------------------------------
@@ -165,4 +165,9 @@ In the first cut the extracted wiring on switch2 and dummy2 read 26.3 and 36.6 f
 Input current on the extracted core at ff_cold
 ----------------------------------------------
 
-On the extracted core (at 0932470) chop_input_current reads -1.66, -0.90, -0.35, -2.61 and +0.02 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, so ff_cold misses the 2.5 nA row, against -0.93, +0.05, +0.10, -1.60 and +1.08 nA on the schematic at the same commit. The wiring of the chopper's gate lines shifts the timing of the dummies' edge against the switches', and the balance is as steep in it as in the dummy inverter's width. With the inverters' columns in other orders, which moved a few fF between the buffer, switch and dummy lines, ff_cold read -2.48, -2.94, -3.42 and -3.73 nA. Less wiring on the buffer line moved it negative in every case, by about 1 nA for 2 to 4 fF. The best of those orders had the two phases' lines unequal by 2.5 fF, so we kept the equal one. The mirror in two rows of six units, which left the chopper's lines as they were and cut the pair's drains from 143 to 122 fF of wiring each, read -2.82 nA at ff_cold (and 58.43 to 58.60 deg of phase margin there, against 58.30 to 58.50 in one row), so the current also follows the wiring on the pair's side, and the mirror stays in one row. This is not fixed. The dummy inverter's width was tuned on the schematic, with no wiring, and wants tuning on the extracted core.
+On the extracted core (at 0932470) chop_input_current reads -1.66, -0.90, -0.35, -2.61 and +0.02 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, so ff_cold misses the 2.5 nA row, against -0.93, +0.05, +0.10, -1.60 and +1.08 nA on the schematic at the same commit. The wiring of the chopper's gate lines shifts the timing of the dummies' edge against the switches', and the balance is as steep in it as in the dummy inverter's width. With the inverters' columns in other orders, which moved a few fF between the buffer, switch and dummy lines, ff_cold read -2.48, -2.94, -3.42 and -3.73 nA. Less wiring on the buffer line moved it negative in every case, by about 1 nA for 2 to 4 fF. The best of those orders had the two phases' lines unequal by 2.5 fF, so we kept the equal one. The mirror in two rows of six units, which left the chopper's lines as they were and cut the pair's drains from 143 to 122 fF of wiring each, read -2.82 nA at ff_cold (and 58.43 to 58.60 deg of phase margin there, against 58.30 to 58.50 in one row), so the current also follows the wiring on the pair's side, and the mirror stays in one row. The dummy inverter's width had been tuned on the schematic, with no wiring, so we tuned it again on the extracted core. At 8.9 um (and 4.45 um for its NMOS) the current reads -0.64, -0.15, +0.27, -1.32 and +1.00 nA at the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``, extracted core at 91027ae), inside the row with 1.2 nA to spare at each end.
+
+Timestep too small at a clock edge with the balanced input chopper
+------------------------------------------------------------------
+
+With CH1's dummies and inverters drawn, chop_swing stopped at ff_cold in its first half with "timestep too small" at inp, 0.6 ns after a clock edge began (``signoff sim signoff/furrow_amp.toml chop_swing``, extracted core at 91027ae). A gmin of 1e-10 in place of 1e-11 moved the stop to the second half. Gear with a 20 ns step limit and the trapezoidal method each ran both halves through with the same error within 0.001 %, and the trapezoidal method took less time, so chop_swing now uses it. The chopper-mode startup run at the crossed corner ff_wcs_cold stopped the same way (``make crossings``), and the startup deck now uses the trapezoidal method too, with the same settle times at the five corners within 0.02 us.

@@ -1,19 +1,20 @@
 # furrow_amp
 
-furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivered as hard IP for IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors. It is a two-stage Miller amplifier with a PMOS input pair. Its right-half-plane zero is controlled by an rppd nulling resistor in series with the compensation capacitor, as in Black's R-C compensation method (High Speed CMOS A/D Conversion Techniques, Section 5.3.1C). The bias is a constant-gm cell whose resistor is also rppd, so the zero tracks 1/gm6 over process and temperature. A chopper mode, selected by the pin chop and clocked from the pin clk, chops the first stage to remove its flicker noise and random offset. In continuous mode the amplifier meets every row of the specification.
+furrow_amp is a low-noise, gain-of-ten, non-inverting sensor amplifier, delivered as hard IP for IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors. It is a two-stage Miller amplifier with a cascoded PMOS input pair and a cascoded NMOS mirror. Its right-half-plane zero is controlled by an rppd nulling resistor in series with the compensation capacitor, as in Black's R-C compensation method (High Speed CMOS A/D Conversion Techniques, Section 5.3.1C). The bias is a constant-gm cell whose resistor is also rppd, so the zero tracks 1/gm6 over process and temperature. A chopper mode, selected by the pin chop and clocked from the pin clk, chops the first stage to remove its flicker noise and random offset, and its cascodes and balanced input chopper hold its mean offset within 20 uV. In continuous mode the amplifier meets every row of the specification.
 
 ```
               vdd
                |
         +------+-----------------------------------------------+
-        |  furrow_bias  (constant gm, K = 4, rppd R_bias, start-up)
-        |        vbp ------+---------------------------+
+        |  furrow_bias  (constant gm, K = 4, rppd R_bias, start-up, cascode bias)
+        |        vbp, vcn, vcp ----+-------------------+
         +------------------|---------------------------|-------+
                            |                           |
     inp --[1k source]--+   |  furrow_stage1            |  furrow_stage2
-                       +--(CH1, M1/M2 PMOS pair,       (M6 NMOS common source, M7 PMOS source,
-    fb ----------------+    M5 tail, M3/M4 NMOS   -n1-> C_c + R_z from out to n1) -----+---- out
-                            mirror, CH2)                                               |
+                       +--(CH1 balanced, M1/M2 PMOS    (M6 NMOS common source, M7 PMOS source,
+    fb ----------------+    pair with cascodes, M5 -n1-> C_c + R_z from out to n1) -----+---- out
+                            tail, M3/M4 NMOS mirror                                    |
+                            with cascodes, CH2)                                        |
                               p1 p2                                                    |
     clk, chop --> furrow_clockgen (break-before-make phases p1, p2)                    |
                                                                                        |
@@ -26,37 +27,38 @@ The figures below come from `signoff run signoff/furrow_amp.toml`, the run that 
 
 | Row | Limit | Worst | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| noise_100k | at most 12 nV/rtHz | 9.08 nV/rtHz | ss_hot | extracted core | met |
-| open_loop_gain | at least 80 dB | 88.0 dB | ff_hot, vcm = 0.8 V | extracted core | met |
-| phase_margin | at least 55 deg | 57.9 deg | ff_cold, vcm = 1.2 V | extracted core | met |
-| bandwidth | at least 1.5 MHz | 1.73 MHz | ss_hot | extracted core | met |
-| offset_sigma | at most 2 mV | 0.27 mV | ff_hot, 30 samples | extracted core | met |
-| startup | at most 5 us | 1.64 us | ss_hot | extracted core | met |
-| supply_current | at most 1.5 mA | 1.36 mA | tt | extracted core | met |
-| function_typical | at most 1 % | 0.28 % | tt | extracted core | met |
-| function | at most 1 % | 0.38 % | ss_hot | extracted core | met |
-| model_agreement | within 15 % | -1.85 % | ff_hot | model and extracted core | met |
-| model_bandwidth | at least 1.5 MHz | 1.70 MHz | ss_hot | model | met |
-| noise_1k (stretch) | at most 40 nV/rtHz | 38.3 nV/rtHz | ss_hot | extracted core | met |
-| gain_error (stretch) | within 0.3 % | -0.067 % | ff_hot | extracted core | met |
-| gain_error_mismatch (stretch) | within 0.3 % | -0.222 % | ff_hot, 30 samples | extracted core | met |
+| noise_100k | at most 12 nV/rtHz | 9.25 nV/rtHz | ss_hot | extracted core | met |
+| open_loop_gain | at least 80 dB | 106.4 dB | ff_hot, vcm = 0.8 V | extracted core | met |
+| phase_margin | at least 55 deg | 58.4 deg | ff_cold, vcm = 1.2 V | extracted core | met |
+| bandwidth | at least 1.5 MHz | 1.63 MHz | ss_hot | extracted core | met |
+| offset_sigma | at most 2 mV | 0.29 mV | ss_hot, 30 samples | extracted core | met |
+| startup | at most 5 us | 1.67 us | ss_hot | extracted core | met |
+| supply_current | at most 1.5 mA | 1.38 mA | tt | extracted core | met |
+| function_typical | at most 1 % | 0.16 % | tt | extracted core | met |
+| function | at most 1 % | 0.21 % | ss_hot | extracted core | met |
+| model_agreement | within 15 % | -3.16 % | ff_hot | model and extracted core | met |
+| model_bandwidth | at least 1.5 MHz | 1.60 MHz | ss_hot | model | met |
+| noise_1k (stretch) | at most 40 nV/rtHz | 36.5 nV/rtHz | ss_hot | extracted core | met |
+| gain_error (stretch) | within 0.3 % | -0.0069 % | ff_hot | extracted core | met |
+| gain_error_mismatch (stretch) | within 0.3 % | -0.207 % | ff_hot, 30 samples | extracted core | met |
 
 The chopper mode's rows are the project's own, in signoff/furrow_amp.toml beside the locked ones, and they are held like them. The noise rows are estimates from .noise in each static phase, since ngspice has no periodic noise analysis. The rows marked printed carry no limit.
 
 | Row | Limit | Worst | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| chop_phase_margin (phase 2) | at least 55 deg | 57.9 deg | ff_cold, vcm = 1.2 V | extracted core | met |
-| chop_function | at most 1 % | 0.70 % | ss_hot | extracted core | met |
-| chop_offset_sigma | at most 20 uV | 3.05 uV | ss_hot, 10 samples | extracted core | met |
-| chop_offset_mean | printed | -121 to -350 uV | tt, ss_hot and ff_cold, 10 samples | extracted core | printed |
-| chop_noise_1k | at most 12 nV/rtHz | 8.55 nV/rtHz | ss_hot | extracted core, estimate from .noise | met |
-| chop_noise_10 | at most 15 nV/rtHz | 10.4 nV/rtHz | ss_hot | extracted core, estimate from .noise | met |
-| chop_supply_current | at most 1.5 mA | 1.36 mA | tt | extracted core | met |
-| chop_startup | at most 5 us | 2.27 us | ss_hot | extracted core | met |
-| chop_ripple | printed | 88 to 97 mV peak to peak | tt, each of 10 mismatch samples | extracted core | printed |
-| chop_input_current | within 2.5 nA | -2.07 nA | ff_cold (-2.07 to +1.63 nA over the corners) | schematic, signoff sim | met |
-| clock_gap | at least 2 ns, at most 10 ns | 3.21 ns | ff_cold (3.21 to 6.02 ns) | schematic, signoff sim | met |
-| clock_gap_max | at most 10 ns | 6.02 ns | ss_hot | schematic, signoff sim | met |
+| chop_phase_margin (phase 2) | at least 55 deg | 58.3 deg | ff_cold, vcm = 1.2 V | extracted core | met |
+| chop_function | at most 1 % | 0.54 % | ss_hot | extracted core | met |
+| chop_offset_sigma | at most 20 uV | 1.25 uV | ff_cold, 10 samples | extracted core | met |
+| chop_offset_mean | within 20 uV | 15.5 uV | ss_hot (9.8 uV at tt, 0.3 uV at ff_cold), 10 samples | extracted core | met |
+| chop_input_current | within 2.5 nA | -1.32 nA | ff_cold (-1.32 to +1.00 nA over the corners), mismatch off | extracted core | met |
+| chop_noise_1k | at most 12 nV/rtHz | 8.79 nV/rtHz | ss_hot | extracted core, estimate from .noise | met |
+| chop_noise_10 | at most 15 nV/rtHz | 8.79 nV/rtHz | ss_hot | extracted core, estimate from .noise | met |
+| chop_supply_current | at most 1.5 mA | 1.38 mA | tt | extracted core | met |
+| chop_startup | at most 5 us | 2.28 us | ss_hot | extracted core | met |
+| clock_gap | at least 2 ns, at most 10 ns | 3.21 ns | ff_cold (3.21 to 6.02 ns) | schematic | met |
+| clock_gap_max | at most 10 ns | 6.02 ns | ss_hot | schematic | met |
+| chop_ripple | printed | 32.4 to 38.6 mV peak to peak | tt, each of 10 mismatch samples | extracted core | printed |
+| g_to_n1 | printed | -1.8 to +7.6 mV | every corner, vcm = 0.8 and 1.2 V | extracted core | printed |
 | ch1_resistance | printed | 85.1 ohm | ss_hot, vcm = 1.2 V | schematic | printed |
 
 The drawn core is also judged on its own by `signoff run signoff/furrow_core.toml`. It has no DRC errors, matches its schematic in LVS, and holds the phase margin after extraction at tt (66.3 deg), ss_hot (72.1 deg) and ff_cold (57.9 deg) in continuous mode, with furrow_bias and furrow_clockgen as plain schematics. Everything still open is listed in signoff/pending, which `make test` prints at its end.
@@ -65,11 +67,11 @@ The drawn core is also judged on its own by `signoff run signoff/furrow_core.tom
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
-| furrow_bias | vdd vss vbp | beta multiplier with K = 4, 3.5 kohm rppd R_bias, 25 uA a branch at tt, start-up that lets go near 1 uA of loop current |
-| furrow_stage1 | vdd vss vbp inp inn n1 p1 p2 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well, 120 um by 4.5 um NMOS mirror, wired as two half-circuits between the input chopper CH1 and the output chopper CH2 |
+| furrow_bias | vdd vss vbp vcn vcp | beta multiplier with K = 4, 3.5 kohm rppd R_bias, 25 uA a branch at tt, start-up that lets go near 1 uA of loop current, and one 25 uA branch (an NMOS diode over a tapped rppd string) that makes the cascode gates vcn and vcp |
+| furrow_stage1 | vdd vss vbp vcn vcp inp inn n1 p1 p2 | 300 uA PMOS tail, 800 um by 2 um PMOS pair on its own well with 80 um by 0.45 um PMOS cascodes in the same well, 220 um by 4.5 um NMOS mirror with 80 um by 0.45 um NMOS cascodes, wired as two half-circuits between the input chopper CH1 and the output chopper CH2 |
 | furrow_chopper | a b ya yb s1 s2 vss | four NMOS switches of minimum length, w and l given by each instance (CH2 18 um) |
-| furrow_input_chopper | a b ya yb s1 s2 vdd vss | CH1: four 54 um NMOS switches, a 40 um dummy beside each on the input side and a 27 um one on the pair's gate side, the switches' gates through two inverters from each phase and the dummies' through one |
-| furrow_stage2 | vdd vss vbp n1 out | 1000 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 10.8 pF (two cmim) and R_z of 0.67 kohm |
+| furrow_input_chopper | a b ya yb s1 s2 vdd vss | CH1: four 54 um NMOS switches, a 40 um dummy beside each on the input side and a 27 um one on the pair's gate side, the switches' gates through two inverters from each phase and the dummies' through one of 8.9 um, so that each dummy turns on as its switch turns off |
+| furrow_stage2 | vdd vss vbp n1 out | 1000 uA PMOS source, 480 um by 1.25 um NMOS common source, C_c of 11.5 pF (two cmim of 62 um) and R_z of 0.67 kohm |
 | furrow_feedback | out fb ref vss | ten equal rppd units of 0.865 kohm, nine in R_f and one in R_g |
 | furrow_clockgen | vdd vss clk chop p1 p2 | 3.3 V gates that make the break-before-make phases from clk, with p1 held high while chop is low |
 | furrow_core | vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2 | stage 1 on vdd1 and stage 2 on vdd2, drawn in layout/furrow_core.py |
@@ -89,6 +91,7 @@ The cells are hand-written SPICE in cells/, one block a file, and each device ca
 | swing | output error while the ideal output sweeps 0.4 to 2.6 V |
 | chop_swing | chopper mode: output error averaged over each clock period while the ideal output sweeps 0.4 to 2.6 V (one half of the sweep a run) |
 | chop_offset | chopper mode: input offset at gain 10, averaged over a whole clock period after two periods of settling, and the output ripple over that period |
+| chop_input_current | chopper mode: input current from a 1 kohm source averaged over a whole clock period, and the spikes at inp and out at each edge, with the clock, source resistance and source capacitance as parameters |
 | chop_noise | chopper mode: a command bench (benches/chop_noise.py) that estimates the noise at 10 Hz and 1 kHz from .noise in each static phase |
 | clockgen | the clock generator's gap between the phases, its edges, its levels in continuous mode and its current |
 | switch | one input chopper switch's on-resistance, and its thermal noise in .noise against 4kT/R_on |
@@ -103,23 +106,24 @@ model/furrow_amp.va is a Verilog-A macromodel of the bias and core together, com
 
 ![furrow_core layout](doc/furrow_core_layout.png)
 
-furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 389 um by 188 um. From left to right it holds the input spines, stage 1, the spines of the cascodes' sources (pair_left, mirror_left, pair_right, mirror_right), of vcp and vcn and of n1 and the bias, with R_z beneath them, then stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, the input chopper, a free row kept for the input chopper's dummy switches, the output chopper, the mirror and its cascodes, then the pair's cascodes and the pair in the pair's own n-well, and the tail. The choppers' phase lines p1 and p2 leave by their own two spines to the right of the choppers, so that they cross no input, g or n1 wire, and each chopper row's tie strap lies as a grounded shield between its switches and the row above. vcp and vcn run from the cascodes' gate straps down to the core's lower edge on the far side of stage 1, away from p1 and p2.
+furrow_core is drawn by layout/furrow_core.py, one short KLayout script that places the kit's PCells (SG13_dev) and joins them with straight wires. `make` runs it into build/gds/furrow_core.gds, which is built and never committed, and `make layout_picture` draws the picture above from it. The core is 449 um by 206 um. From left to right it holds the input spines, stage 1, the spines of the cascodes' sources (pair_left, mirror_left, pair_right, mirror_right), of vcp and vcn and of n1 and the bias, with R_z beneath them, then stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, the input chopper's gate-side dummies, the input chopper, its input-side dummies, the output chopper, the mirror and its cascodes, then the pair's cascodes and the pair in the pair's own n-well, and the tail. The input chopper's six inverters stand in columns to the right of the choppers, NMOS below and PMOS in an n-well on vdd1, drawn alike for the two phases. The choppers' phase lines p1 and p2 and the input chopper's own gate lines leave by spines to the right of the choppers, so that they cross no input, g or n1 wire, and each chopper row's tie strap lies as a grounded shield between its switches and the row above. vcp and vcn run from the cascodes' gate straps down to the core's lower edge on the far side of stage 1, away from p1 and p2.
 
 | Device | Drawn as |
 | --- | --- |
-| CH1 (input chopper) | four switches of 54 um by 0.45 um in one row by the input spines, below the mirror |
+| CH1 (input chopper) | four switches of 54 um by 0.45 um in one row by the input spines, below the mirror, with the 40 um input-side dummies in the row above and the 27 um gate-side dummies in the row below, each in its switch's column |
+| CH1's inverters | three a phase (4 and 2 um, 16 and 8 um, 8.9 and 4.45 um, PMOS and NMOS) in six columns right of the choppers |
 | CH2 (output chopper) | four switches of 18 um by 0.45 um in one row between CH1 and the mirror |
 | M1, M2 (pair) | 8 units a side of 100 um by 2 um in four rows, ABBA and BAAB in alternate rows, with a shorted dummy at each row end, in their own n-well on tail |
 | M1C, M2C (pair cascodes) | 2 units a side of 40 um by 0.45 um in one row, ABBA, with a shorted dummy at each end, below the pair in its n-well on tail |
-| M3, M4 (mirror) | 4 units a side of 30 um by 4.5 um in one row, ABBAABBA, with a shorted dummy at each end |
-| M3C, M4C (mirror cascodes) | 2 units a side of 20 um by 0.45 um in one row above the mirror, ABBA, with a shorted dummy at each end |
+| M3, M4 (mirror) | 4 units a side of 55 um by 4.5 um in one row, ABBAABBA, with a shorted dummy at each end |
+| M3C, M4C (mirror cascodes) | 2 units a side of 40 um by 0.45 um in one row above the mirror, ABBA, with a shorted dummy at each end |
 | M5 (tail) | 12 bias units of 72 um by 1 um in one row, on the vdd1 well |
 | M7 (output source) | 40 bias units of 72 um by 1 um in four rows, on the vdd2 well |
 | M6 (common source) | 6 units of 80 um by 1.25 um in one row below M7, next to R_z |
-| C_c | two cmim of 60 um by 60 um, their bottom plates abutted |
+| C_c | two cmim of 62 um by 62 um, their bottom plates abutted and their top plates joined across their whole width |
 | R_z | one rppd strip of 4 um by 10 um under the n1 spines |
 
-The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. A size changes in one line of that table, as the total w, l and ng of one side and the units that they split into, each of an even finger count. The rows that the mirror and the cascodes fill are set apart, by MIRROR_ROWS, M1C_M2C_ROWS and M3C_M4C_ROWS. The floorplan is computed from the sizes, so a wider mirror or cascode moves the rows and spines beside it out, and a row of fingers over 18 um takes a second tie below it, for the latch-up rule LU.a. The cascodes' sources take the inner strips of their units, and every Metal2 strap ends at the farthest unit that it serves, which keeps the capacitance at the pair's and the mirror's drains small. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
+The script keeps every size in one table at its top, and the schematic keeps the same totals, which LVS compares after merging parallel units. A size changes in one line of that table, as the total w, l and ng of one side and the units that they split into, each of an even finger count, except the dummies with both ends on one net and the inverters' one-finger devices. The rows that the mirror and the cascodes fill are set apart, by MIRROR_ROWS, M1C_M2C_ROWS and M3C_M4C_ROWS. The floorplan is computed from the sizes, so a wider mirror or cascode moves the rows and spines beside it out, and a row of fingers over 18 um takes a second tie below it, for the latch-up rule LU.a. The cascodes' sources take the inner strips of their units, and every Metal2 strap ends at the farthest unit that it serves, which keeps the capacitance at the pair's and the mirror's drains small. Note that the kit's Magic rules count poly capacitance to the substrate or well over every gate as well as over field, at about 0.09 fF/um2. The extracted netlist therefore carries about 140 fF more from each of the pair's gates to the tail and about 50 fF more on n1 than the wiring alone, so the figures after extraction are slightly pessimistic.
 
 ## Use
 
