@@ -376,7 +376,7 @@ The supply_current row binds at tt alone, where the specification sets 1.5 mA. T
 Noise
 -----
 
-``make noise_breakdown`` splits the input-referred noise by device at ss_hot, the worst corner, from .noise on the schematic (results/noise_breakdown.txt). It runs on the schematic because the extracted core renumbers its devices, and it is continuous mode. Its totals, 38.3 and 9.38 nV/rtHz, are close to the extracted core's 38.3 and 9.08 nV/rtHz.
+``make noise_breakdown`` splits the input-referred noise by device at ss_hot, the worst corner, from .noise on the schematic (results/noise_breakdown.txt). It runs on the schematic because the extracted core renumbers its devices, and it is continuous mode. Its totals, 36.6 and 9.57 nV/rtHz, are close to the extracted core's 36.5 and 9.25 nV/rtHz.
 
 .. list-table::
    :header-rows: 1
@@ -386,22 +386,22 @@ Noise
      - Share at 1 kHz
      - Share at 100 kHz
    * - mirror M3, M4
-     - 61 %
-     - 29 %
+     - 58 %
+     - 32 %
    * - pair M1, M2
-     - 37 %
-     - 45 %
+     - 41 %
+     - 44 %
    * - R_g
      - 1 %
-     - 20 %
+     - 19 %
    * - input chopper CH1, the two switches on
      - 0.2 %
-     - 4 %
+     - 3 %
    * - R_f, nine units
      - 0 %
      - 2 %
-   * - everything else
-     - under 0.1 %
+   * - everything else, the cascodes included
+     - 0.1 %
      - 0.1 %
 
 At 100 kHz the noise is mostly thermal, and R_g's share is the price of a network under 10 kohm. At 1 kHz it is flicker noise of the mirror and the pair, which chopper mode removes (see Chopper mode).

@@ -26,7 +26,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - high
      - The mirror's L is 4.5 um, not the 6 to 8 um of the plan, because at 6 um its pole fell below 2 GBW. It was 4 um until the first stage was redrawn for the chopper mode, when it went to 4.5 um for noise_1k and the second stage's current was raised to hold the phase margin (doc/failures.rst). Its flicker term is counted at the corners by .noise.
      - noise_100k at every corner, and a noise breakdown by device at ss_hot for the datasheet.
-     - noise_100k met, 9.25 nV/rtHz at ss_hot (9.08 before the cascodes and the wider mirror). ``make noise_breakdown`` gives the breakdown by device (results/noise_breakdown.txt). At 100 kHz the pair gave 45 % of the noise power, the mirror 29 %, R_g 20 % and CH1 4 %, on the schematic before the cascodes, since that record was not rerun.
+     - noise_100k met, 9.25 nV/rtHz at ss_hot (9.08 before the cascodes and the wider mirror). ``make noise_breakdown`` gives the breakdown by device (results/noise_breakdown.txt). At 100 kHz the pair gives 44 % of the noise power, the mirror 32 %, R_g 19 % and CH1 3 %, and the cascodes under 0.1 %.
    * - R3
      - With C_c of 8 pF the GBW reaches 42 MHz at tt and the phase margin falls to 42 to 53 deg.
      - high

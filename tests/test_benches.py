@@ -55,6 +55,15 @@ def run_bench(bench, stand_ins, parameters, folder):
     return figures
 
 
+def instance(path, name):
+    """The subcircuit and the parameters of the one instance line of name in a netlist."""
+    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{path.name} has {len(lines)} lines for {name}"
+    words = lines[0].split()
+    cell = [word for word in words[1:] if "=" not in word][-1]
+    return cell, dict(re.findall(r"(\w+)=(\S+)", lines[0]))
+
+
 def two_pole(a0, f1, f2):
     return lambda f: a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
 

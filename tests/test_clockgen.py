@@ -1,12 +1,11 @@
 # The clockgen bench on ideal phases with known gaps, in place of the clock generator
 
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from test_benches import run_bench
+from test_benches import instance, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = {"furrow_clockgen": "clockgen_phases.spice", "furrow_chopper": "chopper_load.spice",
@@ -84,14 +83,6 @@ def test_broken_cell_gives_no_figure(tmp_path, cell, broken):
 
 
 # the bench's load against the stage
-
-def instance(path, name):
-    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == [name]]
-    assert len(lines) == 1, f"{path.name} has {len(lines)} lines for {name}"
-    words = lines[0].split()
-    cell = [word for word in words[1:] if "=" not in word][-1]
-    return cell, dict(re.findall(r"(\w+)=(\S+)", lines[0]))
-
 
 @pytest.mark.parametrize("name, cell", [("XCH1", "furrow_input_chopper"),
                                         ("XCH2", "furrow_chopper")])

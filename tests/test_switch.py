@@ -1,12 +1,11 @@
 # The switch bench on resistor stand-ins with known answers, in place of the input chopper
 
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from test_benches import run_bench
+from test_benches import instance, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = {"ch1_ohm", "noise_ratio"}
@@ -47,14 +46,6 @@ def test_switch_broken_cell_gives_no_figure(tmp_path, cell, broken):
 
 
 # the bench's switch against the one in the stage
-
-def instance(path, name):
-    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == [name]]
-    assert len(lines) == 1, f"{path.name} has {len(lines)} lines for {name}"
-    words = lines[0].split()
-    cell = [word for word in words[1:] if "=" not in word][-1]
-    return cell, dict(re.findall(r"(\w+)=(\S+)", lines[0]))
-
 
 def test_switch_matches_stage():
     bench = instance(ROOT / "benches" / "switch.sp", "XCH1")
