@@ -306,7 +306,7 @@ With rppd, gm6 R_z stays within 4.98 to 5.48 (about 5 % either side of tt). A fi
 Supply current
 --------------
 
-The supply_current row binds at tt alone, where the specification sets 1.5 mA. The constant-gm bias holds gm nearly constant, so its current rises where the mobility falls (hot) and where the resistors are low (bcs). The fast and hot corners therefore draw more than the limit. In chopper mode each figure rises by 2 to 3 uA, the clock generator's current and the switches' gate charge at 500 kHz. The five corners come from ``make supply_corners`` (results/supply_corners.txt) and the crossed corners from ``make crossings`` (results/crossings.txt), both on the extracted core.
+The supply_current row binds at tt alone, where the specification sets 1.5 mA. The constant-gm bias holds gm nearly constant, so its current rises where the mobility falls (hot) and where the resistors are low (bcs). The fast and hot corners therefore draw more than the limit. In chopper mode each figure rises by 3 to 4 uA, the clock generator's current, the switches' and dummies' gate charge and CH1's inverters at 500 kHz. The five corners come from ``make supply_corners`` (results/supply_corners.txt) and the crossed corners from ``make crossings`` (results/crossings.txt), both on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -321,57 +321,57 @@ The supply_current row binds at tt alone, where the specification sets 1.5 mA. T
      - tt, typical
      - 3.3
      - 27
-     - 1.36
+     - 1.381
    * - ss_cold
      - ss, wcs
      - 3.0
      - -40
-     - 1.03
+     - 1.048
    * - ss_hot
      - ss, wcs
      - 3.0
      - 125
-     - 1.46
+     - 1.488
    * - ff_cold
      - ff, bcs
      - 3.6
      - -40
-     - 1.39
+     - 1.420
    * - ff_hot
      - ff, bcs
      - 3.0
      - 125
-     - 1.90
+     - 1.938
    * - ss_bcs_cold
      - ss, bcs
      - 3.0
      - -40
-     - 1.39
+     - 1.415
    * - ss_bcs_hot
      - ss, bcs
      - 3.0
      - 125
-     - 1.97
+     - 2.005
    * - ff_wcs_cold
      - ff, wcs
      - 3.6
      - -40
-     - 1.04
+     - 1.058
    * - ff_wcs_hot
      - ff, wcs
      - 3.6
      - 125
-     - 1.42
+     - 1.444
    * - ss_cold_high
      - ss, wcs
      - 3.6
      - -40
-     - 1.07
+     - 1.086
    * - ff_hot_high
      - ff, bcs
      - 3.6
      - 125
-     - 1.96
+     - 1.993
 
 Noise
 -----
@@ -465,7 +465,7 @@ Pins and clock
      - 2.2 uA at tt
      - clockgen bench, schematic
 
-The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running (results/continuous_clock.txt, extracted core).
+The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running, and the output moves by at most 0.0004 uV at every corner (results/continuous_clock.txt, extracted core).
 
 Figures in chopper mode
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -44,7 +44,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - medium
      - ff_hot is the corner for headroom. M5, M6 and M7 run near 0.15 to 0.20 V of vdsat at tt.
      - function at ff_hot, open_loop_gain at ff_hot and vcm = 0.8 V, and the supply current at every corner.
-     - Met, function 0.21 % at worst (ss_hot) and 0.15 % at ff_hot. The bias current at ff_hot is 1.4 times tt, not 1.84. The supply current from ``make supply_corners`` was 1.03 mA at ss_cold and 1.90 mA at ff_hot before the cascode bias, which adds 25 uA at tt; that record was not rerun.
+     - Met, function 0.21 % at worst (ss_hot) and 0.15 % at ff_hot. The bias current at ff_hot is 1.4 times tt, not 1.84. The supply current from ``make supply_corners`` is 1.05 mA at ss_cold and 1.94 mA at ff_hot, with the cascode bias's 25 uA at tt.
    * - R6
      - A start-up figure measured against each current's own final value reads near 0 for a bias that never starts.
      - medium
@@ -56,7 +56,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - medium
      - The start-up senses the loop with a copy of the NMOS diode against a 1 uA pull-up, so it lets go near 1 uA at ss_cold. Its injection when off is 9 pA at ff_hot and 22 fA at ff_cold.
      - startup at every corner, and the ramp-time sweep ``make ramp_sweep``, run once outside CI.
-     - startup met. ``make ramp_sweep`` ran ramps of 0.1, 1, 10 and 100 us at the five corners on the extracted core, and the bias started in every case. The currents settle within 0.95 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp (results/ramp_sweep.txt, continuous mode, on the core before the cascodes, not rerun since).
+     - startup met. ``make ramp_sweep`` ran ramps of 0.1, 1, 10 and 100 us at the five corners on the extracted core, and the bias started in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp (results/ramp_sweep.txt, continuous mode).
    * - R8
      - A network of 10.0 kohm drawn is 11.2 kohm at wcs and 125 C.
      - low

@@ -152,12 +152,12 @@ These make targets run sweeps and records that are too long or too wide for CI, 
 | Target | What it runs | Result |
 | --- | --- | --- |
 | `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch and chop_noise at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode rows of those benches beside the continuous ones, on the extracted core | Every binding row and every chopper-mode row holds. noise_1k is 38.8 nV/rtHz at ss_bcs_hot, phase_margin 58.6 deg at ss_bcs_cold in both phases, chop_noise_1k 8.40 nV/rtHz at ff_wcs_hot and chop_noise_10 10.8 nV/rtHz at ss_bcs_hot |
-| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on the extracted core | The bias starts in every case. The currents settle within 0.95 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
-| `make supply_corners` | supply in both modes at the five corners, on the extracted core, since the supply rows bind at tt alone | 1.03 mA at ss_cold to 1.90 mA at ff_hot, 1.36 mA at tt, and 2 to 3 uA more in chopper mode |
+| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on the extracted core | The bias starts in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
+| `make supply_corners` | supply in both modes at the five corners, on the extracted core, since the supply rows bind at tt alone | 1.05 mA at ss_cold to 1.94 mA at ff_hot, 1.38 mA at tt, and 3 to 4 uA more in chopper mode |
 | `make chop_noise` | the chop_noise bench at the five corners, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | 6.85 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 96 nV/rtHz in continuous mode, and within 0.4 nV/rtHz of the 10 Hz level down to 0.1 Hz at every corner |
 | `make chop_precision` | chop_offset and chop_input_current with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, and the input current with 10 pF on inp, on the extracted core (sweeps/chop_precision.toml, results/chop_precision.txt) | Mean offset -0.4 to 6.3 uV at 200 kHz, 0.4 to 15.6 uV at 500 kHz and 1.6 to 31.3 uV at 1 MHz. Input current within 0.53, 1.32 and 2.65 nA. With 10 pF on inp, -9.6 to +1.3 nA at 500 kHz |
 | `make continuous_clock` | continuous mode with the clock stopped and then running at 500 kHz, at the five corners, on the extracted core | The output moves by at most 0.0004 uV once the clock runs, at every corner |
-| `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.78 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.80 on the transistors), continuous mode. THD 0.0006 % on the model and 0.0013 % on the transistors at tt. gm6 R_z within 4.98 to 5.48 over the corners |
+| `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.78 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.80 on the transistors), continuous mode. THD 0.0006 % on the model and 0.0013 % on the transistors at tt. gm6 R_z within 4.98 to 5.48 over the corners. These records were made on the core before the cascodes and the balanced input chopper, and were not rerun |
 | `make noise_breakdown` | .noise with each device's contribution at ss_hot, 1 kHz and 100 kHz, on the schematic so that the devices keep their names, in continuous mode | At 1 kHz the mirror gives 58 % of the noise power and the pair 41 %. At 100 kHz the pair gives 44 %, the mirror 32 % and R_g 19 %, and the cascodes under 0.1 % |
 
 `make datasheet_plots` draws the datasheet's curves from `signoff sim` runs, and `make layout_picture` draws the core's layout.
