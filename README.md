@@ -151,7 +151,7 @@ These make targets run sweeps and records that are too long or too wide for CI, 
 
 | Target | What it runs | Result |
 | --- | --- | --- |
-| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch and chop_noise at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode rows of those benches beside the continuous ones, on the extracted core | Every binding row and every chopper-mode row holds. noise_1k is 38.8 nV/rtHz at ss_bcs_hot, phase_margin 58.6 deg at ss_bcs_cold in both phases, chop_noise_1k 8.40 nV/rtHz at ff_wcs_hot and chop_noise_10 10.8 nV/rtHz at ss_bcs_hot |
+| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch and chop_noise at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode rows of those benches beside the continuous ones, on the extracted core | Every binding row and every chopper-mode row holds. noise_1k is 37.1 nV/rtHz at ss_bcs_hot, phase_margin 59.0 deg and chop_phase_margin 58.9 deg at ss_bcs_cold, chop_noise_1k 8.63 nV/rtHz at ff_wcs_hot, and chop_startup 2.33 us at ss_bcs_hot |
 | `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on the extracted core | The bias starts in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
 | `make supply_corners` | supply in both modes at the five corners, on the extracted core, since the supply rows bind at tt alone | 1.05 mA at ss_cold to 1.94 mA at ff_hot, 1.38 mA at tt, and 3 to 4 uA more in chopper mode |
 | `make chop_noise` | the chop_noise bench at the five corners, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | 6.85 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 96 nV/rtHz in continuous mode, and within 0.4 nV/rtHz of the 10 Hz level down to 0.1 Hz at every corner |
