@@ -812,4 +812,4 @@ From left to right the core holds the input spines, stage 1, the spines of the c
 What is open
 ------------
 
-The bias, the clock generator and the feedback network are not drawn, so their wiring parasitics are estimated as wire loads on vbp, the feedback tap and the phase lines. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches 9.6 nA at ss_hot. The mean offset exceeds 20 uV at 1 MHz at three corners. The clock generator's mismatch and chopper-mode noise from a periodic noise analysis were not simulated. Everything still open is listed in signoff/pending, which CI prints.
+The bias, the clock generator and the feedback network are not drawn, so their wiring parasitics are estimated as wire loads on vbp, the feedback tap and the phase lines. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches 9.6 nA at ss_hot. The mean offset exceeds 20 uV at 1 MHz at three corners. The clock generator's mismatch and chopper-mode noise from a periodic noise analysis were not simulated. The planted fault mirror_diode_kept is not caught, since phase 2 keeps its margin with M3 left as a diode (see the README's planted faults). Everything still open is listed in signoff/pending, which CI prints.

@@ -152,7 +152,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - medium
      - CH1 became furrow_input_chopper, with a dummy on each side of every switch. Two inverters inside the block drive the switches and one drives the dummies, so that each dummy turns on as its switch turns off. The dummy inverter is 8.9 um, set on the extracted core.
      - chop_input_current at every corner, ``make chop_precision`` at 200 kHz and 1 MHz and with 10 pF on inp, and the planted fault dummies_on_own_phase.
-     - Met at 1 kohm, -1.32 nA at worst (ff_cold) and -1.32 to +1.00 nA over the corners, against 12 to 43 nA before. It doubles at 1 MHz (-2.65 nA at ff_cold). It is not held for every source: with 10 pF on inp it reads -9.6 to +1.3 nA over the corners, so the balance still follows the source's impedance (doc/failures.rst).
+     - Met at 1 kohm, -1.32 nA at worst (ff_cold) and -1.32 to +1.00 nA over the corners, against 12 to 43 nA before. It doubles at 1 MHz (-2.65 nA at ff_cold). It is not held for every source: with 10 pF on inp it reads -9.6 to +1.3 nA over the corners, so the balance still follows the source's impedance (doc/failures.rst). The planted fault dummies_on_own_phase, drawn in the schematic and the layout, takes the current to -33 to -92 nA, and the row catches it at every corner.
    * - P5
      - The supply's 0.14 mA was spent twice, once on two cascode bias branches and once on more second-stage current.
      - medium

@@ -171,3 +171,8 @@ Timestep too small at a clock edge with the balanced input chopper
 ------------------------------------------------------------------
 
 With CH1's dummies and inverters drawn, chop_swing stopped at ff_cold in its first half with "timestep too small" at inp, 0.6 ns after a clock edge began (``signoff sim signoff/furrow_amp.toml chop_swing``, extracted core at 91027ae). A gmin of 1e-10 in place of 1e-11 moved the stop to the second half. Gear with a 20 ns step limit and the trapezoidal method each ran both halves through with the same error within 0.001 %, and the trapezoidal method took less time, so chop_swing now uses it. The chopper-mode startup run at the crossed corner ff_wcs_cold stopped the same way (``make crossings``), and the startup deck now uses the trapezoidal method too, with the same settle times at the five corners within 0.02 us.
+
+Planted dummy fault drawn in the schematic only
+-----------------------------------------------
+
+The first patch of the planted fault dummies_on_own_phase moved the dummies' gates to switch1 and switch2 in furrow_input_chopper.spice alone. On the schematic it gave -46 to -124 nA of input current, but in the clean CI run at a304fd2 the faults check ran the row on the extracted core, whose drawn dummies still took their own inverters' lines, and no item went from pass to fail. The patch now moves the dummies' gate straps to the switches' lines in layout/furrow_core.py as well. On a copy with the patch applied, ``signoff run signoff/furrow_core.toml --only drc,lvs`` passes, and chop_input_current on the extracted core reads -32.6 to -92.5 nA over the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``), outside the 2.5 nA row at every corner.

@@ -139,10 +139,11 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 | Fault | Configuration | What it plants | Caught by |
 | --- | --- | --- | --- |
-| startup_dead | furrow_amp | the start-up injection's gate wired to vss, so it never conducts | startup, at every corner. The bias stays dead for the whole 20 us at tt, ss_cold, ss_hot and ff_cold, and leakage starts it only after 12.6 us at ff_hot |
+| startup_dead | furrow_amp | the start-up injection's gate wired to vss, so it never conducts | startup, at every corner. The bias stays dead for the whole 20 us at tt, ss_cold, ss_hot and ff_cold, and leakage starts it only after 12.1 us at ff_hot |
 | pair_unit_swapped | furrow_core | one unit of M1 drawn as M2 in every second row of the pair's centroid | lvs, which finds M1 at 600 um and M2 at 1000 um against 800 um each |
-| cc_unit_oversized | furrow_amp | the C_c units sized for 1.0 fF/um2 in place of the cmim's 1.5 fF/um2, 74 um square instead of 60 um, in the layout and the schematic alike | model_bandwidth, which falls to 1.09 MHz at ss_hot and under 1.5 MHz at three corners |
-| mirror_outside_chopper | furrow_amp | the mirror wired as in the continuous stage (M3 a diode on g, M4's drain on n1), so that CH2 swaps only the pair's drains and the mirror's flicker noise is not chopped, in the layout and the schematic alike | chop_noise_1k, which rises to 31.0 nV/rtHz at ss_hot and over 12 nV/rtHz at every corner |
+| cc_unit_oversized | furrow_amp | the C_c units sized for 1.0 fF/um2 in place of the cmim's 1.5 fF/um2, 76 um square instead of 62 um, in the layout and the schematic alike | model_bandwidth, which falls to 1.03 MHz at ss_hot and under 1.5 MHz at three corners |
+| mirror_outside_chopper | furrow_amp | the mirror wired as in the continuous stage (M3 a diode on g, M4's drain on n1), so that CH2 swaps only the pair's drains and the mirror's flicker noise is not chopped, in the layout and the schematic alike | chop_noise_1k, which rises to 28.8 nV/rtHz at ss_hot and over 17 nV/rtHz at every corner |
+| dummies_on_own_phase | furrow_amp | CH1's dummies driven by their own switch's gate line in place of its inverse, so that they turn off with their switch and take up none of its charge, in the layout and the schematic alike | chop_input_current, which reaches -92 nA at ff_cold and lies between -33 and -92 nA over the five corners |
 | mirror_diode_kept | furrow_amp | M3's gate left on its own drain, as in the continuous stage, in the layout and the schematic alike | not caught by chop_phase_margin, a listed miss in signoff/pending. Phase 2 keeps 80 deg of margin at ff_cold, because the first stage's gain falls only to about 3 and the loop still crosses unity near 10 MHz (doc/failures.rst) |
 
 ## Sweeps outside CI
