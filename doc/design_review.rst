@@ -80,7 +80,7 @@ The figures in the status column come from ``signoff run signoff/furrow_amp.toml
      - low
      - About 350 runs counted.
      - The time of one whole CI run, in the README.
-     - A whole CI run on a clean clone of 2b5e260 took 15 min 17 s on 8 cores, with the chopper mode and its rows, against the 15 minutes held for CI (see the README). The rows now imply about 410 runs of the extracted core, and the transients with the clock running take about 45 % of the CPU time.
+     - A whole CI run on a clean clone of 23339b1 took 14 min 10 s on 8 cores, with the precision chopper mode and its rows, against the 20 minutes now held for CI (see the README). The rows imply about 410 runs of the extracted core.
    * - R12
      - The stretch row noise_1k is missed, 41.6 nV/rtHz at ss_hot and 42.0 at ss_bcs_hot. A .noise run with each device's contribution gives each mirror device about 24 nV/rtHz at the input at 1 kHz and each pair device about 16.5, so the mirror carries two thirds of the noise power there.
      - low

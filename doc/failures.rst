@@ -93,7 +93,7 @@ Two changes brought it down without touching a bench's figures. ngspice's operat
 
 Two other cuts were tried and left out. On the offset bench, nodesets on the input, the bias and the clock generator's inner nodes let the plain Newton solve succeed at some corners and made it fail at others, so they saved little. One clock period of settling in chop_offset in place of two would have cut that bench by a third, but at tt the average over the second period was 0.8 uV off the later ones, against 0.1 uV for the third, so the bench keeps its two periods.
 
-Two more cuts followed, each giving the same figures: the swing bench's triangle now runs with a 100 ns step limit in place of 20 ns, and closed_loop starts its operating-point search at its sweep's first point. Clean runs took 15 min 26 s with noopiter alone, 15 min 47 s with the model bench's change as well, and 15 min 17 s with all four at 2b5e260. A run of the same code at 5b55ec9 took 16 min 38 s with the same figures, so the same work varies by up to about 10 % from run to run on this machine. CI therefore still stands over its limit. What would cut it for good is the count of devices that ngspice evaluates. Magic extracts every finger as a device of its own, 764 in the core against 17 devices when the parallel fingers are joined, and one run of chop_offset on a netlist joined that way took 3.7 s against 42 s. That changes the netlist that the core is signed off on, and how its mismatch is drawn, so it is left for a review of its own.
+Two more cuts followed, each giving the same figures: the swing bench's triangle now runs with a 100 ns step limit in place of 20 ns, and closed_loop starts its operating-point search at its sweep's first point. Clean runs took 15 min 26 s with noopiter alone, 15 min 47 s with the model bench's change as well, and 15 min 17 s with all four at 2b5e260. A run of the same code at 5b55ec9 took 16 min 38 s with the same figures, so the same work varies by up to about 10 % from run to run on this machine. CI therefore still stands over its limit. What would cut it for good is the count of devices that ngspice evaluates. Magic extracts every finger as a device of its own, 764 in the core against 17 devices when the parallel fingers are joined, and one run of chop_offset on a netlist joined that way took 3.7 s against 42 s. That changes the netlist that the core is signed off on, and how its mismatch is drawn, so it is left for a review of its own. With the precision chopper mode the limit became 20 minutes. The clean runs at a304fd2 and 23339b1 took 15 min 22 s and 14 min 10 s.
 
 Drawn core without the cascodes
 -------------------------------
@@ -175,4 +175,4 @@ With CH1's dummies and inverters drawn, chop_swing stopped at ff_cold in its fir
 Planted dummy fault drawn in the schematic only
 -----------------------------------------------
 
-The first patch of the planted fault dummies_on_own_phase moved the dummies' gates to switch1 and switch2 in furrow_input_chopper.spice alone. On the schematic it gave -46 to -124 nA of input current, but in the clean CI run at a304fd2 the faults check ran the row on the extracted core, whose drawn dummies still took their own inverters' lines, and no item went from pass to fail. The patch now moves the dummies' gate straps to the switches' lines in layout/furrow_core.py as well. On a copy with the patch applied, ``signoff run signoff/furrow_core.toml --only drc,lvs`` passes, and chop_input_current on the extracted core reads -32.6 to -92.5 nA over the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``), outside the 2.5 nA row at every corner.
+The first patch of the planted fault dummies_on_own_phase moved the dummies' gates to switch1 and switch2 in furrow_input_chopper.spice alone. On the schematic it gave -46 to -124 nA of input current, but in the clean CI run at a304fd2 the faults check ran the row on the extracted core, whose drawn dummies still took their own inverters' lines, and no item went from pass to fail. The patch now moves the dummies' gate straps to the switches' lines in layout/furrow_core.py as well. On a copy with the patch applied, ``signoff run signoff/furrow_core.toml --only drc,lvs`` passes, and chop_input_current on the extracted core reads -32.6 to -92.5 nA over the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``), outside the 2.5 nA row at every corner. The clean CI run at 23339b1 caught it with the same figures.

@@ -131,7 +131,7 @@ The project needs `signoff`, the sign-off command that judges the design, togeth
 
 Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds the core's GDS and the compiled model, runs the project's own tests in tests/, where each bench deck and the model's extraction run on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract signoff/furrow_core.toml furrow_core` checks a layout change in seconds.
 
-A whole CI run on a clean clone of commit 2b5e260 took 15 min 17 s on 8 cores, over the 15 minutes that we hold it to. The spec check of furrow_amp took 770 s of it, for about 410 simulations of the extracted core: 300 mismatch samples for offset_sigma and gain_error_mismatch, 30 chopper-mode transients for chop_offset_sigma and chop_ripple, ten chop_swing transients, and the model bench at the five corners. The transients with the clock running take about 45 % of its CPU time. Its faults took 102 s, and signoff/furrow_core.toml about 50 s. The project's own tests take about six seconds. A second clean run of the same code, at 5b55ec9, took 16 min 38 s with the same figures, so the same work varies by up to about 10 % from run to run on this machine. doc/failures.rst (CI at its time limit) gives the earlier runs and what was cut.
+A whole CI run on a clean clone of commit 23339b1 took 14 min 10 s on 8 cores, under the 20 minutes that we hold it to. The spec check of furrow_amp took 693 s of it, for about 410 simulations of the extracted core: 300 mismatch samples for offset_sigma and gain_error_mismatch, 30 chopper-mode transients for chop_offset_sigma, chop_offset_mean and chop_ripple, ten chop_swing transients, five chop_input_current transients, and the model and chop_noise commands at the five corners. Its faults took 125 s, and signoff/furrow_core.toml about 40 s. The project's own tests take about four seconds. Runs of the same code on this machine vary by up to about 10 %. doc/failures.rst (CI at its time limit) gives the earlier runs and what was cut.
 
 ## Planted faults
 
