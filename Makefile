@@ -127,8 +127,9 @@ chop_precision: all
 model_records: all
 	python3 model/records.py
 
+# One picture a drawn block, each at a size that keeps its shape
 layout_picture: build/gds/furrow_core.gds
-	klayout -zz -r doc/furrow_core_layout.py
+	klayout -zz -rd cell=furrow_core -rd width=1200 -rd height=580 -r doc/layout_picture.py
 
 # The datasheet's plots, from benches on the extracted core; needs matplotlib, so not in CI.
 datasheet_plots: all
