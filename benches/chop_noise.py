@@ -29,14 +29,17 @@ VREF ref 0 1.0
 * The source resistor is kept noiseless, as the specification counts it.
 RS in inp 1k noisy=0
 
-* chop and clk both low hold phase 1, which is also continuous mode, and both high phase 2
+* chop and clk both low hold phase 1, which is also continuous mode, and both high phase 2, with
+* the amplifier on
 VCLK clock_source 0 {level}
 VCHOP chop_source 0 {level}
 RCLK clock_source clk 1k noisy=0
 RCHOP chop_source chop 1k noisy=0
+VEN enable_source 0 {{vdd}}
+REN enable_source en 1k noisy=0
 
 * amplifier with its load
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 CL out 0 10p
 
 .option method=gear reltol=1e-4

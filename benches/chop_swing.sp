@@ -19,9 +19,11 @@ VCLK clock_source 0 pulse(0 {vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk
 VCHOP chop_source 0 {vdd}
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
+VEN enable_source 0 {vdd}
+REN enable_source en 1k
 
 * amplifier with its load
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 CL out 0 10p
 
 * search for the operating point from the output's own level

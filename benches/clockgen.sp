@@ -17,9 +17,13 @@ RCLK clock clk 1k
 VCHOP mode 0 pwl(0 0 5.5u 0 5.502u {vdd} 13.5u {vdd} 13.502u 0)
 RCHOP mode chop 1k
 
+* power-down released, pd held low through 1 kohm as the bias's inverter would
+VPD pd_source 0 0
+RPD pd_source pd 1k
+
 * clock generator loaded with both choppers of the first stage
 * The input chopper's buffers draw from vdd, outside the clock generator's own current.
-XG vdd_clockgen 0 clk chop p1 p2 furrow_clockgen
+XG vdd_clockgen 0 clk chop pd p1 p2 furrow_clockgen
 XCH1 side side gate_right gate_left p1 p2 vdd 0 furrow_input_chopper
 XCH2 side side g n1 p1 p2 0 furrow_chopper w=18u l=0.45u ng=4
 

@@ -12,9 +12,11 @@ VCLK clock_source 0 0
 VCHOP chop_source 0 0
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
+VEN enable_source 0 {vdd}
+REN enable_source en 1k
 
 * amplifier with its load
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 CL out 0 10p
 
 * search from the first point of the DC sweep, where the output sits at 0.6 V

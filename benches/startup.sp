@@ -21,16 +21,18 @@ RS in inp 1k
 
 * mode pins
 * chop = 1 runs the chopper mode on a 500 kHz clock from the start of the ramp, with chop rising
-* with the supply. chop = 0 is continuous mode with the clock stopped.
+* with the supply. chop = 0 is continuous mode with the clock stopped. en rises with the supply.
 VCLK clock_source 0 pulse(0 {chop * vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
 VCHOP chop_source 0 dc {chop * vdd} pwl(0 0 {ramp} {chop * vdd})
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
+VEN enable_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+REN enable_source en 1k
 
 * blocks as separate instances with the load
-XB vddb 0 vbp vcn vcp furrow_bias
-XG vdd 0 clk chop p1 p2 furrow_clockgen
-XC vdd1 vdd2 0 vbp vcn vcp inp fb out p1 p2 furrow_core
+XB vddb 0 en vbp vcn vcp pd furrow_bias
+XG vdd 0 clk chop pd p1 p2 furrow_clockgen
+XC vdd1 vdd2 0 vbp vcn vcp pd inp fb out p1 p2 furrow_core
 XF out fb ref 0 furrow_feedback
 CL out 0 10p
 
@@ -60,6 +62,7 @@ set stage2_op = "$&stage2_op"
 * ngspice starts a transient from the DC value of a PWL source, so we clear them after the op.
 alter VDD dc=0
 alter VCHOP dc=0
+alter VEN dc=0
 alter RSTEER 1e15
 * Chopper mode runs 8 us after the ramp, 3 us past its row's 5 us, since its clock edges make every
 * time point dearer.

@@ -14,7 +14,10 @@ VCLK clock_source 0 0
 VCHOP chop_source 0 0
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
-XG vdd 0 clk chop p1 p2 furrow_clockgen
+* The bias that drives pd is left out, so pd is held low through 1 kohm as its inverter would.
+VPD pd_source 0 0
+RPD pd_source pd 1k
+XG vdd 0 clk chop pd p1 p2 furrow_clockgen
 
 * input chopper as XCH1 in furrow_stage1
 * The pair's gates draw no current at DC or at 10 kHz, so we leave them out.

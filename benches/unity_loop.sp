@@ -15,11 +15,13 @@ VCLK clock_source 0 {(phase - 1) * vdd}
 VCHOP chop_source 0 {(phase - 1) * vdd}
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
-XG vdd 0 clk chop p1 p2 furrow_clockgen
+VEN enable_source 0 {vdd}
+REN enable_source en 1k
+XG vdd 0 clk chop pd p1 p2 furrow_clockgen
 
 * amplifier with its load
-XB vdd 0 vbp vcn vcp furrow_bias
-XC vdd vdd 0 vbp vcn vcp inp inn out p1 p2 furrow_core
+XB vdd 0 en vbp vcn vcp pd furrow_bias
+XC vdd vdd 0 vbp vcn vcp pd inp inn out p1 p2 furrow_core
 CL out 0 10p
 
 * search for the operating point from the loop's own level

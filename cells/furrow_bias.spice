@@ -1,5 +1,12 @@
 * furrow_bias: constant-gm bias, K = 4, rppd R_bias, with start-up
-.subckt furrow_bias vdd vss vbp vcn vcp
+.subckt furrow_bias vdd vss en vbp vcn vcp pd
+
+* power-down, pd high while en is low
+Xpd_p pd en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; drives a few small gates only
+Xpd_n pd en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
+Xoff_vbp vbp en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; holds M5, M7 and the bias PMOS off
+Xoff_vn vn pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the NMOS pair off
+Xoff_start start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the injection off
 * PMOS mirror: one amplifier unit each, 25 uA at tt
 Xpmos_diode vbp vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; gives vbp
 Xpmos_mirror vn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; feeds the NMOS diode
@@ -8,12 +15,13 @@ Xnmos_diode vn vn vss vss sg13_hv_nmos w=80u l=4u ng=16 ; moderate inversion, gm
 Xnmos_wide vbp vn source vss sg13_hv_nmos w=320u l=4u ng=64 ; 4x the diode device, sets K = 4
 Xbias_resistor source vss vss rppd w=2u l=27u ; R_bias, 3.5 kohm
 * start-up
-Xstart_pullup start vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 ; always on, about 1 uA at ss_cold
+* The pull-up's gate is on pd, so that power-down turns it off. Left on, it would fight the vbp
+* pull-up through the injection and draw tens of uA.
+Xstart_pullup start pd vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 ; on while running, about 1 uA at ss_cold
 * Copy the whole diode device as the sense, so that the injection stops only once the loop carries
 * the pull-up current; a release near zero current leaves a slow regeneration from leakage.
 Xstart_sense start vn vss vss sg13_hv_nmos w=80u l=4u ng=16 ; copies the loop current
 Xstart_inject vbp start vss vss sg13_hv_nmos w=1u l=4u ng=1 ; weak, limits power-up overshoot
-Xwire vbp vss cparasitic c=50f ; estimated wire load
 
 * cascode bias, one branch for both gates
 * The diode runs at M3c's current density and its source sits at the mirror's drain voltage, so

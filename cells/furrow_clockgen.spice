@@ -1,13 +1,17 @@
 * furrow_amp chop clock generator: break-before-make phases from 3.3 V gates
-.subckt furrow_clockgen vdd vss clk chop p1 p2
+.subckt furrow_clockgen vdd vss clk chop pd p1 p2
 
-* clock gated by the mode, x high only with chop and clk both high
+* clock gated by the mode and power-down, x high only with chop and clk both high and pd low
 Xnand_clk_p xb clk vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, the clock arrives through 1 kohm
 Xnand_chop_p xb chop vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as the clock input
 Xnand_clk_n xb clk nand_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 ; twice the inverter's, two in series
 Xnand_chop_n nand_mid chop vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; as the clock input
-Xx_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
-Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
+* pd forces x low, which is phase 1 through the same gates as a clock edge, so the gap holds
+* across the pd edges too.
+Xx_pd_p x_mid pd vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, twice the inverter's
+Xx_p x xb x_mid vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; as the other series device
+Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the inverter's PMOS, as before
+Xx_pd_n x pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as the clock path
 
 * phase 1 gate, p1 on while x is low and p2 is sensed off
 Xnor1_x_p nor1_mid x vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, so four times the NMOS
@@ -57,9 +61,4 @@ Xdelay2_n q2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
 * and ngspice's search from zero can then fail at ff_cold, so we start it in phase 1. This sets no
 * state, since the phases follow chop and clk alone.
 .nodeset v(p1)=3 v(p2)=0
-
-* estimated wire loads of the phase lines to the core
-* The block spans a few tens of um, so its inner nets carry no long wire and no wire load here.
-Xwire_p1 p1 vss cparasitic c=100f
-Xwire_p2 p2 vss cparasitic c=100f
 .ends furrow_clockgen

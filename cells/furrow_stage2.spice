@@ -1,5 +1,5 @@
 * furrow_amp second stage with R-C (Black) compensation
-.subckt furrow_stage2 vdd vss vbp n1 out
+.subckt furrow_stage2 vdd vss vbp pd n1 out
 
 * current source, 36 bias units for 900 uA
 * Moderate inversion keeps vdsat near 0.15 V at tt, so it stays saturated at a 2.6 V output at ff_hot.
@@ -23,4 +23,9 @@ XCC2 out zero cap_cmim w=62u l=62u
 * about 0.3 kohm. We take twice that, which moves the zero into the left half plane near GBW
 * for phase lead at ff_cold, where GBW is highest and the mirror pole and p3 cost the most.
 XRZ zero n1 vss rppd w=4u l=10u
+
+* n1 clamp for power-down
+* A floating n1 could turn M6 on while M7 is off, and the output would then fall to vss and draw
+* current from ref through the feedback network. The clamp carries only the tail's leakage.
+XMCLAMP n1 pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; the least width that takes two straps across its finger
 .ends furrow_stage2

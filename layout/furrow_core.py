@@ -23,6 +23,7 @@ INVERSE = (dict(w=8.9, l=0.45, ng=1, units=1), dict(w=4.45, l=0.45, ng=1, units=
 CH2 = dict(w=18, l=0.45, ng=4, units=1)  # each switch of the output chopper
 M7 = dict(w=2880, l=1, ng=320, units=40)
 M6 = dict(w=480, l=1.25, ng=48, units=6)
+CLAMP = dict(w=2, l=0.45, ng=1, units=1)  # n1 to vss in power-down
 CC = dict(w=62, l=62)  # each of two
 RZ = dict(w=4, l=10)
 
@@ -351,11 +352,18 @@ tail = stack("pmosHV", M5, stage1_x, pair.top + WELL_GAP, ["T" * M5["units"]], {
 
 # stage 2, bottom up: M6, M7
 m6 = stack("nmosHV", M6, stage2_x, rows_bottom, ["S" * M6["units"]], {"S": ("n1", "out", "vss")}, "vss", stage2_reach)
+
+# n1 clamp under M6's first unit, its straps short, joined up to M6's gate and source straps on
+# Metal3 and its gate down to the core's lower edge as pd
+clamp_x = stage2_x + 2.0
+clamp_reach = (clamp_x, clamp_x + 9.0, set(), {})
+clamp = row("nmosHV", CLAMP, clamp_x, 0.5, [("pd", "n1", "vss")], "vss", clamp_reach)
+assert clamp.top + 0.6 < rows_bottom, "the n1 clamp reaches M6's row"
 m7 = stack("pmosHV", M7, stage2_x, m6.top + WELL_GAP, ["P" * m7_per_row] * M7_ROWS, {"P": ("vbp", "out", "vdd2")},
            "vdd2", stage2_reach)
 for area, nwell in [(gate_dummies + input_chopper + input_dummies + inverter_n + output_chopper + mirror
                      + mirror_cascode, False), (inverter_p, True), (pair_cascode + pair, True),
-                    (tail, True), (m6, False), (m7, True)]:
+                    (tail, True), (m6 + clamp, False), (m7, True)]:
     well(area, nwell)
 
 # R_z heads: n1 up to the spine, zero up to Metal5
@@ -428,6 +436,9 @@ spine("vbp", stage2_spines["vbp"], *vbp_bridge)
 spine("vss", stage2_spines["vss"], *vss_bridge)
 spine("vdd2", stage2_spines["vdd2"])
 spine("out", out_spine, *out_tab)
+spine("pd", clamp_x + 3.0, 0.0)
+spine("n1", clamp_x + 5.0)
+spine("vss", clamp_x + 7.0, window=(-1e9, m6.top - 2.0))
 for net, bridge in [("n1", n1_bridge), ("vss", vss_bridge), ("vbp", vbp_bridge)]:
     wire(net, 4, stage1_spines[net], bridge[0], stage2_spines[net] + SPINE, bridge[1])
 
@@ -438,7 +449,7 @@ wire("out", 6, out_spine, out_tab[0], top_plates[0].left + 2.0, out_tab[1])
 
 # ports
 for net, box in wires[3]:
-    if net in ("vdd1", "vdd2", "vss", "vbp", "vcn", "vcp", "inp", "inn", "out", "p1", "p2"):
+    if net in ("vdd1", "vdd2", "vss", "vbp", "vcn", "vcp", "pd", "inp", "inn", "out", "p1", "p2"):
         label(net, box)
 
 os.makedirs("build/gds", exist_ok=True)

@@ -19,12 +19,14 @@ MODEL_NAME = "furrow_amp_model"
 # planted fault reruns this bench at every corner on a share of the cores, where this halves its time.
 BLOCK_DECKS_SIDE_BY_SIDE = 2
 
-# Continuous mode, with the clock stopped, as in the benches
+# Continuous mode, with the clock stopped, and the amplifier on, as in the benches
 MODE_PINS = """\
 VCLK clock_source 0 0
 VCHOP chop_source 0 0
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
+VEN enable_source 0 {vdd}
+REN enable_source en 1k
 """
 
 # The core and bias with the loop closed at DC only, as in benches/open_loop.sp: the inductor sets
@@ -35,9 +37,9 @@ VDD1 vdd1 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VCM cm 0 1.0
 VIN inp cm dc 0 ac 0
-XB vddb 0 vbp vcn vcp furrow_bias
-XG vddb 0 clk chop p1 p2 furrow_clockgen
-XC vdd1 vdd2 0 vbp vcn vcp inp inn out p1 p2 furrow_core
+XB vddb 0 en vbp vcn vcp pd furrow_bias
+XG vddb 0 clk chop pd p1 p2 furrow_clockgen
+XC vdd1 vdd2 0 vbp vcn vcp pd inp inn out p1 p2 furrow_core
 LF out inn 1G
 CF inn cm 1
 """
@@ -131,9 +133,9 @@ VDD2 vdd2 0 {{vdd}}
 VCM inn 0 1.0
 VIN inp inn 0
 {mode_pins}
-XB vddb 0 vbp vcn vcp furrow_bias
-XG vddb 0 clk chop p1 p2 furrow_clockgen
-XC vdd1 vdd2 0 vbp vcn vcp inp inn out p1 p2 furrow_core
+XB vddb 0 en vbp vcn vcp pd furrow_bias
+XG vddb 0 clk chop pd p1 p2 furrow_clockgen
+XC vdd1 vdd2 0 vbp vcn vcp pd inp inn out p1 p2 furrow_core
 VOUT out 0 {{vdd/2}}
 
 .control
@@ -159,7 +161,7 @@ VDD vdd 0 {{vdd}}
 VIN inp 0 1.0
 VREF ref 0 1.0
 {mode_pins}
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 
 * The ideal output runs from 0.5 V below vss to 0.5 V above vdd.
 .csparam sweep_stop={{1.05 + vdd / 10}}
@@ -179,7 +181,7 @@ echo "v_high = $&swing_high"
 
 MODEL_TOP = """\
 * furrow_amp on the Verilog-A model, with the feedback network and its wire load as in furrow_amp
-.subckt furrow_amp vdd vss inp ref out clk chop
+.subckt furrow_amp vdd vss inp ref out clk chop en
 NA vdd vss inp fb out {model}
 X3 out fb ref vss furrow_feedback
 XW1 fb vss cparasitic c=50f

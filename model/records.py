@@ -27,7 +27,7 @@ AMPLIFIER = """\
 VDD vdd 0 {{vdd}}
 VREF ref 0 1.0
 {mode_pins}
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 CL out 0 10p
 """
 

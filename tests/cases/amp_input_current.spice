@@ -2,7 +2,7 @@
 * amp_iin into inp, and a current spike of amp_spike for amp_width at each edge of a clock of
 * amp_fclk whose first rising edge is at a tenth of its period, out of inp at the rising edges and
 * into it at the falling ones, so that the spikes add no average current.
-.subckt furrow_amp vdd vss inp ref out clk chop
+.subckt furrow_amp vdd vss inp ref out clk chop en
 E1 out a inp ref 10
 E2 a vss ref 0 1
 IIN inp vss {amp_iin}

@@ -1,6 +1,6 @@
 * Stand-in for furrow_amp in the bench tests: the two-pole amplifier of core_two_pole.spice in a
 * loop with a resistive network of amp_rf from out to fb and amp_rg from fb to ref.
-.subckt furrow_amp vdd vss inp ref out clk chop
+.subckt furrow_amp vdd vss inp ref out clk chop en
 * first pole
 G1 0 n1 inp fb 1
 R1 n1 0 {amp_a0}

@@ -12,7 +12,7 @@ RPAIR_RIGHT right pair_right {chop_inside / 6}
 E1 n1 vss pair_right inn 1e6
 .ends furrow_stage1
 
-.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2
+.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp pd inp inn out p1 p2
 ROUTSIDE inn inner {chop_outside}
 X1 vdd1 vss vbp vcn vcp inp inner n1 p1 p2 furrow_stage1
 E2 out vss n1 vss 1

@@ -1,6 +1,6 @@
 * The netlist of chop_noise_hierarchical.spice with furrow_core flattened and renumbered, as an
 * extraction writes it, with stage 1's nets named x1_left for x1/left and a shorted dummy (X15).
-.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2
+.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp pd inp inn out p1 p2
 X0 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
 X1 x1_right p1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2
 X2 inp p2 x1_gate_left vss sg13_hv_nmos w=64u l=0.45u ng=8
@@ -25,12 +25,12 @@ C0 x1_left vss 12f
 C1 x1_right x1_gate_right 3f
 .ends furrow_core
 
-.subckt furrow_amp vdd vss inp ref out clk chop
-X2 vdd vdd vss vbp vcn vcp inp fb out p1 p2 furrow_core
+.subckt furrow_amp vdd vss inp ref out clk chop en
+X2 vdd vdd vss vbp vcn vcp pd inp fb out p1 p2 furrow_core
 RF out fb 9k
 RG fb ref 1k
 XW1 fb vss cparasitic c=50f
 .ends furrow_amp
 
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 RCLK clock_source clk 1k

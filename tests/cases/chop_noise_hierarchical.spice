@@ -25,18 +25,18 @@ XM4C right vcn mirror_right vss sg13_hv_nmos w=80u l=0.45u ng=8
 XCH2 left right g n1 p1 p2 vss furrow_chopper w=20u l=0.45u ng=2
 .ends furrow_stage1
 
-.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2
+.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp pd inp inn out p1 p2
 X1 vdd1 vss vbp vcn vcp inp inn n1 p1 p2 furrow_stage1
 XM6 out n1 vss vss sg13_hv_nmos w=480u l=1.25u ng=48
 XRZ zero n1 vss rppd w=4u l=10u
 .ends furrow_core
 
-.subckt furrow_amp vdd vss inp ref out clk chop
-X2 vdd vdd vss vbp vcn vcp inp fb out p1 p2 furrow_core
+.subckt furrow_amp vdd vss inp ref out clk chop en
+X2 vdd vdd vss vbp vcn vcp pd inp fb out p1 p2 furrow_core
 RF out fb 9k
 RG fb ref 1k
 XW1 fb vss cparasitic c=50f
 .ends furrow_amp
 
-XA vdd 0 inp ref out clk chop furrow_amp
+XA vdd 0 inp ref out clk chop en furrow_amp
 RCLK clock_source clk 1k

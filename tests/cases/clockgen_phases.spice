@@ -4,7 +4,7 @@
 * clockgen_p2_fall after x falls. Each phase is a NOR or an AND of two delayed copies of x, so
 * clockgen_p1_rise >= clockgen_p1_fall and clockgen_p2_rise >= clockgen_p2_fall. Each phase drives
 * its load through clockgen_rout, and the block draws clockgen_idd from vdd while chop is high.
-.subckt furrow_clockgen vdd vss clk chop p1 p2
+.subckt furrow_clockgen vdd vss clk chop pd p1 p2
 
 * gated clock, switching within a few ps of mid-supply
 BX x vss V = v(vdd, vss) * 0.5 * (1 + tanh((v(clk, vss) - v(vdd, vss) / 2) / 0.01)) * 0.5 * (1 + tanh((v(chop, vss) - v(vdd, vss) / 2) / 0.01))

@@ -1,6 +1,6 @@
 * Stand-in for furrow_core in the model tests: the model's own equations in ideal elements, with
 * the values set by .param core_* in the test's header.
-.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2
+.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp pd inp inn out p1 p2
 
 * input capacitance, and the white noise of a series resistor
 CIN inp inn {core_cin}

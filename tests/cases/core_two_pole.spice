@@ -1,7 +1,7 @@
 * Stand-in for furrow_core in the bench tests: a linear two-pole amplifier with a known offset.
 * A(s) = core_a0 / ((1 + s / (2 pi core_f1)) (1 + s / (2 pi f2))), input offset core_vos, with f2
 * core_f2 while p2 is low and core_f2_phase2 while p2 is at vdd.
-.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp inp inn out p1 p2
+.subckt furrow_core vdd1 vdd2 vss vbp vcn vcp pd inp inn out p1 p2
 * offset in series with inp
 VOS inpo inp dc {core_vos}
 
