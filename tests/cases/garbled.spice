@@ -3,3 +3,5 @@
 R1 out
 .subckt furrow_core vdd1 vdd2 vss vbp inp inn out
 R2 out
+.subckt furrow_feedback out fb ref vss
+R3 out
