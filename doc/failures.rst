@@ -176,3 +176,8 @@ Planted dummy fault drawn in the schematic only
 -----------------------------------------------
 
 The first patch of the planted fault dummies_on_own_phase moved the dummies' gates to switch1 and switch2 in furrow_input_chopper.spice alone. On the schematic it gave -46 to -124 nA of input current, but in the clean CI run at a304fd2 the faults check ran the row on the extracted core, whose drawn dummies still took their own inverters' lines, and no item went from pass to fail. The patch now moves the dummies' gate straps to the switches' lines in layout/furrow_core.py as well. On a copy with the patch applied, ``signoff run signoff/furrow_core.toml --only drc,lvs`` passes, and chop_input_current on the extracted core reads -32.6 to -92.5 nA over the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``), outside the 2.5 nA row at every corner. The clean CI run at 23339b1 caught it with the same figures.
+
+Feedback network's deck without a supply
+----------------------------------------
+
+The first feedback deck held out at 2.6 V and ref at 1.0 V, and ``signoff run signoff/furrow_feedback.toml`` stopped the spec check with an error, because the deck never uses {vdd}, which the corners set. Where a circuit has no supply, signoff wants the row to say so in its reason. The network has no supply, but its row is in the locked limits file, which we do not edit. The deck now sets out 0.7 V under the corner's supply, at 2.3, 2.6 and 2.9 V at ss_hot, tt and ff_cold. The total does not move with the level. With out at 2.0, 2.3, 2.6 and 2.9 V the network as extracted from its layout read 9.6835 kohm at ss_hot each time, 8.6398 at tt and 7.7132 to 7.7133 at ff_cold (``signoff sim signoff/furrow_feedback.toml feedback --corner tt,ss_hot,ff_cold --at vout=...``). A reason in the locked row would let the deck go back to a fixed 2.6 V.
