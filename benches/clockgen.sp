@@ -1,4 +1,4 @@
-* furrow_clockgen break-before-make gap, continuous-mode levels and supply current
+* furrow_clockgen break-before-make gap, levels in continuous mode and power-down, and supply current
 .include ../cells/furrow_clockgen.spice
 .include ../cells/furrow_chopper.spice
 .include ../cells/furrow_input_chopper.spice
@@ -11,14 +11,16 @@ VIDD vdd vdd_clockgen 0
 VCLK clock 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 RCLK clock clk 1k
 
-* chopper mode from 5.5 us to 13.5 us
+* chopper mode from 5.5 us to 21.5 us
 * We change the mode while the clock is high, so that entering and leaving chopper mode each move
 * the phases and give an edge of their own.
-VCHOP mode 0 pwl(0 0 5.5u 0 5.502u {vdd} 13.5u {vdd} 13.502u 0)
+VCHOP mode 0 pwl(0 0 5.5u 0 5.502u {vdd} 21.5u {vdd} 21.502u 0)
 RCHOP mode chop 1k
 
-* power-down released, pd held low through 1 kohm as the bias's inverter would
-VPD pd_source 0 0
+* power-down from 13.5 us to 19.5 us in chopper mode, driven as the bias's inverter would
+* pd rises while p2 is high, so that it must force the swap to phase 1, and falls while the clock
+* is high, so that p2 must come back. Each pd edge is a phase edge of its own.
+VPD pd_source 0 pwl(0 0 13.5u 0 13.502u {vdd} 19.5u {vdd} 19.502u 0)
 RPD pd_source pd 1k
 
 * clock generator loaded with both choppers of the first stage
@@ -26,6 +28,10 @@ RPD pd_source pd 1k
 XG vdd_clockgen 0 clk chop pd p1 p2 furrow_clockgen
 XCH1 side side gate_right gate_left p1 p2 vdd 0 furrow_input_chopper
 XCH2 side side g n1 p1 p2 0 furrow_chopper w=18u l=0.45u ng=4
+
+* estimated wire loads of the phase lines to the core, as in furrow_amp
+CP1 p1 0 100f
+CP2 p2 0 100f
 
 * switched nodes near 1.0 V, the far sides loaded as the pair's and the mirror's gates
 VSIDE side 0 1.0
@@ -45,7 +51,7 @@ CN1 n1 0 1p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-let run_stop = 17.5e-6
+let run_stop = 25.5e-6
 tran 5n $&run_stop
 
 * A transient that stops early still leaves its vectors, so it withholds every figure.
@@ -54,13 +60,15 @@ if finished < 0.5
   echo "transient stopped before $&run_stop s"
 end
 
-* static current at the operating point, chop and clk low
+* static current at the operating point, chop, clk and pd low
 let idd_static_na = abs(i(VIDD)[0]) * 1e9
 if finished > 0.5
   echo "idd_static_na = $&idd_static_na"
 end
 
-* crossings of the level, five of each kind in a clean run
+* crossings of the level, seven of each kind in a clean run
+* Five of each come from the clock and the mode changes, one p2 fall and p1 rise from pd rising,
+* one p1 fall and p2 rise from pd falling.
 let last = length(time) - 1
 let p1_on = v(p1) gt level
 let p2_on = v(p2) gt level
@@ -70,12 +78,13 @@ let p1_rises = mean(p1_change gt 0) * length(p1_change)
 let p1_falls = mean(p1_change lt 0) * length(p1_change)
 let p2_rises = mean(p2_change gt 0) * length(p2_change)
 let p2_falls = mean(p2_change lt 0) * length(p2_change)
-let complete = finished * (abs(p1_rises - 5) lt 0.5) * (abs(p1_falls - 5) lt 0.5) * (abs(p2_rises - 5) lt 0.5) * (abs(p2_falls - 5) lt 0.5)
+let complete = finished * (abs(p1_rises - 7) lt 0.5) * (abs(p1_falls - 7) lt 0.5) * (abs(p2_rises - 7) lt 0.5) * (abs(p2_falls - 7) lt 0.5)
 if complete < 0.5
   echo "missing phase edges: p1 falls $&p1_falls and rises $&p1_rises, p2 rises $&p2_rises and falls $&p2_falls"
 end
 
-* gap at every edge, p1 falling before p2 rising and p2 falling before p1 rising
+* gap at every edge, the pd edges included, p1 falling before p2 rising and p2 falling before p1
+* rising
 * A failed meas keeps its old value, so each one starts from 1 s, which no edge can give, and a
 * value left there withholds the figures.
 if complete > 0.5
@@ -84,7 +93,7 @@ if complete > 0.5
   let edge_slow = 0
   let edge_top = 0.9 * supply
   let edge_bottom = 0.1 * supply
-  foreach k 1 2 3 4 5
+  foreach k 1 2 3 4 5 6 7
     let gap_a = 1
     let gap_b = 1
     meas tran gap_a trig v(p1) val=$&level fall=$k targ v(p2) val=$&level rise=$k
@@ -129,9 +138,9 @@ end
 
 * continuous mode with the clock running, before and after chopper mode
 meas tran p1_low_before min v(p1) from=0 to=5.5u
-meas tran p1_low_after min v(p1) from=13.8u to=17.5u
+meas tran p1_low_after min v(p1) from=21.8u to=25.5u
 meas tran p2_high_before max v(p2) from=0 to=5.5u
-meas tran p2_high_after max v(p2) from=13.8u to=17.5u
+meas tran p2_high_after max v(p2) from=21.8u to=25.5u
 let p1_continuous_min_v = p1_low_before
 if p1_low_after < p1_continuous_min_v
   let p1_continuous_min_v = p1_low_after
@@ -141,13 +150,23 @@ if p2_high_after > p2_continuous_max_v
   let p2_continuous_max_v = p2_high_after
 end
 
-* supply current over three whole periods of chopper mode
+* power-down with the clock running in chopper mode, from 100 ns after pd rises, which leaves
+* room for the gap and the edges but not for a swap that waits for the clock
+meas tran p1_pd_min_v min v(p1) from=13.6u to=19.5u
+meas tran p2_pd_max_v max v(p2) from=13.6u to=19.5u
+
+* supply current over three whole periods of chopper mode and two of power-down
 meas tran idd_average avg i(VIDD) from=6.5u to=12.5u
+meas tran idd_pd_average avg i(VIDD) from=14.5u to=18.5u
 let idd_ua = abs(idd_average) * 1e6
+let idd_pd_na = abs(idd_pd_average) * 1e9
 if finished > 0.5
   echo "p1_continuous_min_v = $&p1_continuous_min_v"
   echo "p2_continuous_max_v = $&p2_continuous_max_v"
+  echo "p1_pd_min_v = $&p1_pd_min_v"
+  echo "p2_pd_max_v = $&p2_pd_max_v"
   echo "idd_ua = $&idd_ua"
+  echo "idd_pd_na = $&idd_pd_na"
 end
 .endc
 .end
