@@ -1,17 +1,24 @@
 * furrow_amp chop clock generator: break-before-make phases from 3.3 V gates
 .subckt furrow_clockgen vdd vss clk chop pd p1 p2
 
+* power-down, inverted for the gate below
+Xpd_p pd_n pd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, pd arrives through the bias's inverter
+Xpd_n pd_n pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
+
 * clock gated by the mode and power-down, x high only with chop and clk both high and pd low
+* pd gates the clock before x and xb split, so that both phase gates see it as a falling clock
+* edge and the swap to phase 1 keeps its gap. A pd that forced x alone would leave p2 on xb, high
+* until clk fell.
 Xnand_clk_p xb clk vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, the clock arrives through 1 kohm
 Xnand_chop_p xb chop vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as the clock input
-Xnand_clk_n xb clk nand_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 ; twice the inverter's, two in series
-Xnand_chop_n nand_mid chop vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; as the clock input
-* pd forces x low, which is phase 1 through the same gates as a clock edge, so the gap holds
-* across the pd edges too.
-Xx_pd_p x_mid pd vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, twice the inverter's
-Xx_p x xb x_mid vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; as the other series device
-Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the inverter's PMOS, as before
-Xx_pd_n x pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as the clock path
+Xnand_pd_p xb pd_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as the clock input
+Xnand_clk_n xb clk nand_top vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; three times the inverter's, three in series
+Xnand_chop_n nand_top chop nand_bottom vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; as the clock input
+* The clock's device sits next to xb and pd's next to vss, so that in power-down a running clock
+* moves only the nodes of the stack, which the first edges charge for good.
+Xnand_pd_n nand_bottom pd_n vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; as the clock input
+Xx_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
+Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
 
 * phase 1 gate, p1 on while x is low and p2 is sensed off
 Xnor1_x_p nor1_mid x vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, so four times the NMOS
@@ -59,6 +66,6 @@ Xdelay2_n q2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
 * start of the operating-point search
 * With both phases low every chopper switch is open and the first stage's gates and drains float,
 * and ngspice's search from zero can then fail at ff_cold, so we start it in phase 1. This sets no
-* state, since the phases follow chop and clk alone.
+* state, since the phases follow chop, clk and pd alone.
 .nodeset v(p1)=3 v(p2)=0
 .ends furrow_clockgen
