@@ -17,7 +17,7 @@ Xnand_chop_n nand_top chop nand_bottom vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; as
 * The clock's device sits next to xb and pd's next to vss, so that in power-down a running clock
 * moves only the nodes of the stack, which the first edges charge for good.
 Xnand_pd_n nand_bottom pd_n vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; as the clock input
-Xx_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
+Xx_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives one NOR input only
 Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
 
 * phase 1 gate, p1 on while x is low and p2 is sensed off
@@ -39,8 +39,8 @@ Xpre2_p b2 a2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; as phase 1
 Xpre2_n b2 a2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; as phase 1
 
 * drivers into the switch gates of both choppers and the phase line
-Xdrive1_p p1 b1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; 10 to 90% rise near 0.4 ns at tt
-Xdrive1_n p1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; fall near 0.3 ns at tt, so the gap is sharp
+Xdrive1_p p1 b1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; 10 to 90% rise near 0.3 ns at tt
+Xdrive1_n p1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; fall near 0.2 ns at tt, so the gap is sharp
 Xdrive2_p p2 b2 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; as phase 1
 Xdrive2_n p2 b2 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; as phase 1
 
@@ -54,7 +54,7 @@ Xsense1_p s1_top p1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small beside the re
 Xrdelay1 s1_top s1 vss rppd w=0.5u l=56u ; 29 kohm, 112 squares
 Xsense1_n s1 p1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; low threshold, fast reset of the delay
 Xcdelay1 s1 vss cap_cmim w=10u l=10u ; 150 fF
-Xdelay1_p q1 s1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
+Xdelay1_p q1 s1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives one NOR input only
 Xdelay1_n q1 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS, little crossover current
 Xsense2_p s2_top p2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
 Xrdelay2 s2_top s2 vss rppd w=0.5u l=56u ; as phase 1
