@@ -176,3 +176,18 @@ Planted dummy fault drawn in the schematic only
 -----------------------------------------------
 
 The first patch of the planted fault dummies_on_own_phase moved the dummies' gates to switch1 and switch2 in furrow_input_chopper.spice alone. On the schematic it gave -46 to -124 nA of input current, but in the clean CI run at a304fd2 the faults check ran the row on the extracted core, whose drawn dummies still took their own inverters' lines, and no item went from pass to fail. The patch now moves the dummies' gate straps to the switches' lines in layout/furrow_core.py as well. On a copy with the patch applied, ``signoff run signoff/furrow_core.toml --only drc,lvs`` passes, and chop_input_current on the extracted core reads -32.6 to -92.5 nA over the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``), outside the 2.5 nA row at every corner. The clean CI run at 23339b1 caught it with the same figures.
+
+Power-down that waited for the clock
+------------------------------------
+
+The first cut of pd in furrow_clockgen made x from a NOR of xb and pd, so that pd forced x low. The phase 2 gate takes xb and not x, though, so with clk and chop high pd pulled x low while xb stayed low, and the two NOR gates held each other in phase 2 until the clock fell. The clockgen bench, with pd rising at 13.5 us while p2 is high, showed it on the schematic at tt (``signoff sim signoff/furrow_amp.toml clockgen`` at 833fcbf). p2 fell only at 14.0 us, with the clock, so p2_pd_max_v read 3.34 V and p1_pd_min_v -0.02 V. The gaps read as before (4.28 ns), since the late swap still went through the break-before-make gates, so only the levels caught it. The NAND also kept switching into the NOR with the clock running, and the block drew 43 nA in power-down. pd now gates the clock at the NAND, through an inverter of its own, before x and xb split. pd rising then swaps to phase 1 within a gap, the levels read 3.3 V and 0.3 uV, and the block draws 0.013 nA in power-down at tt (the same run at 3f82f66, schematic).
+
+Drawn clock generator off the grid
+----------------------------------
+
+The first drawn clock generator failed LVS with both delay resistors' right heads open, because their Metal1 to the lines at the block's right end stopped at the lines' edge. With that mended, DRC found the rows' shapes off the 5 nm grid under 13 rules, 1,496 contacts among them. The script spreads the columns to fill the resistors' length, and that spacing was not rounded. It is now taken down to 10 nm, and DRC and LVS pass.
+
+Gap lengthened by the drawn wiring
+----------------------------------
+
+The first draft of the layout had each phase's delay inverter at the far side of the block from the NOR that it feeds. Its extraction read a gap of 5.15 ns at tt against 4.28 ns on the schematic, and 3.86 ns at ff_cold and 7.32 ns at ss_hot (``signoff sim signoff/furrow_clockgen.toml clockgen``). With every wiring capacitor taken out of the extracted netlist the same deck read 4.04 ns at tt. Taking out one pair of nets at a time, the lines from the delay inverters to the NOR gates (q1 and q2, 12.8 and 11.6 fF) cost 0.61 ns and the delay nodes (s1 and s2) 0.43 ns. We moved each NOR beside the delay inverter that feeds it, so that the long lines fall to the delay nodes, which carry the 150 fF cmim anyway. That read 4.94 ns at tt. Of the 4.7 fF left on q1, 1.2 fF went to the inverter's own input and 1.0 fF to the NOR's output, where the Miller effect doubles it, much of it between the gate's and the drain's lines, which ran side by side 0.8 um apart across the channel. Each gate's line now leaves beside its device, 1.5 um from the drain's. The extracted block reads 4.83 ns at tt, 6.76 to 6.78 ns at ss_hot and 3.64 ns at ff_cold, with the two gaps within 0.02 ns of each other at each corner (``signoff run signoff/furrow_clockgen.toml`` at 98691e7).
