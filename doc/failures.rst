@@ -190,4 +190,4 @@ The first drawn clock generator failed LVS with both delay resistors' right head
 Gap lengthened by the drawn wiring
 ----------------------------------
 
-The first draft of the layout had each phase's delay inverter at the far side of the block from the NOR that it feeds. Its extraction read a gap of 5.15 ns at tt against 4.28 ns on the schematic, and 3.86 ns at ff_cold and 7.32 ns at ss_hot (``signoff sim signoff/furrow_clockgen.toml clockgen``). With every wiring capacitor taken out of the extracted netlist the same deck read 4.04 ns at tt. Taking out one pair of nets at a time, the lines from the delay inverters to the NOR gates (q1 and q2, 12.8 and 11.6 fF) cost 0.61 ns and the delay nodes (s1 and s2) 0.43 ns. We moved each NOR beside the delay inverter that feeds it, so that the long lines fall to the delay nodes, which carry the 150 fF cmim anyway. That read 4.94 ns at tt. Of the 4.7 fF left on q1, 1.2 fF went to the inverter's own input and 1.0 fF to the NOR's output, where the Miller effect doubles it, much of it between the gate's and the drain's lines, which ran side by side 0.8 um apart across the channel. Each gate's line now leaves beside its device, 1.5 um from the drain's. The extracted block reads 4.83 ns at tt, 6.76 to 6.78 ns at ss_hot and 3.64 ns at ff_cold, with the two gaps within 0.02 ns of each other at each corner (``signoff run signoff/furrow_clockgen.toml`` at 98691e7).
+The first draft of the layout had each phase's delay inverter at the far side of the block from the NOR that it feeds. Its extraction read a gap of 5.15 ns at tt against 4.28 ns on the schematic, and 3.86 ns at ff_cold and 7.32 ns at ss_hot (``signoff sim signoff/furrow_clockgen.toml clockgen``). With every wiring capacitor taken out of the extracted netlist the same deck read 4.04 ns at tt. Taking out one pair of nets at a time, the lines from the delay inverters to the NOR gates (q1 and q2, 12.8 and 11.6 fF) cost 0.61 ns and the delay nodes (s1 and s2) 0.43 ns. We moved each NOR beside the delay inverter that feeds it, so that the long lines fall to the delay nodes, which carry the 150 fF cmim anyway. That read 4.94 ns at tt. Of the 4.7 fF left on q1, 1.2 fF went to the inverter's own input and 1.0 fF to the NOR's output, where the Miller effect doubles it. Each device's gate line and drain line ran side by side 0.8 um apart across the channel. The gate's line now leaves beside its device, 1.5 um from the drain's, which takes those two to 0.7 and 0.6 fF. The extracted block reads 4.83 ns at tt, 6.76 to 6.78 ns at ss_hot and 3.64 ns at ff_cold, with the two gaps within 0.02 ns of each other at each corner (``signoff run signoff/furrow_clockgen.toml`` at 98691e7).
