@@ -1,17 +1,24 @@
 * furrow_amp chop clock generator: break-before-make phases from 3.3 V gates
 .subckt furrow_clockgen vdd vss clk chop pd p1 p2
 
+* power-down, inverted for the gate below
+Xpd_p pd_n pd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, pd arrives through the bias's inverter
+Xpd_n pd_n pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
+
 * clock gated by the mode and power-down, x high only with chop and clk both high and pd low
+* pd gates the clock before x and xb split, so that both phase gates see it as a falling clock
+* edge and the swap to phase 1 keeps its gap. A pd that forced x alone would leave p2 on xb, high
+* until clk fell.
 Xnand_clk_p xb clk vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, the clock arrives through 1 kohm
 Xnand_chop_p xb chop vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as the clock input
-Xnand_clk_n xb clk nand_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 ; twice the inverter's, two in series
-Xnand_chop_n nand_mid chop vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; as the clock input
-* pd forces x low, which is phase 1 through the same gates as a clock edge, so the gap holds
-* across the pd edges too.
-Xx_pd_p x_mid pd vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, twice the inverter's
-Xx_p x xb x_mid vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; as the other series device
-Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the inverter's PMOS, as before
-Xx_pd_n x pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as the clock path
+Xnand_pd_p xb pd_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as the clock input
+Xnand_clk_n xb clk nand_top vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; three times the inverter's, three in series
+Xnand_chop_n nand_top chop nand_bottom vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; as the clock input
+* The clock's device sits next to xb and pd's next to vss, so that in power-down a running clock
+* moves only the nodes of the stack, which the first edges charge for good.
+Xnand_pd_n nand_bottom pd_n vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ; as the clock input
+Xx_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives one NOR input only
+Xx_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
 
 * phase 1 gate, p1 on while x is low and p2 is sensed off
 Xnor1_x_p nor1_mid x vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; two in series, so four times the NMOS
@@ -32,8 +39,8 @@ Xpre2_p b2 a2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; as phase 1
 Xpre2_n b2 a2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; as phase 1
 
 * drivers into the switch gates of both choppers and the phase line
-Xdrive1_p p1 b1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; 10 to 90% rise near 0.4 ns at tt
-Xdrive1_n p1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; fall near 0.3 ns at tt, so the gap is sharp
+Xdrive1_p p1 b1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; 10 to 90% rise near 0.3 ns at tt
+Xdrive1_n p1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; fall near 0.2 ns at tt, so the gap is sharp
 Xdrive2_p p2 b2 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ; as phase 1
 Xdrive2_n p2 b2 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; as phase 1
 
@@ -47,7 +54,7 @@ Xsense1_p s1_top p1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small beside the re
 Xrdelay1 s1_top s1 vss rppd w=0.5u l=56u ; 29 kohm, 112 squares
 Xsense1_n s1 p1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; low threshold, fast reset of the delay
 Xcdelay1 s1 vss cap_cmim w=10u l=10u ; 150 fF
-Xdelay1_p q1 s1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives two NOR inputs only
+Xdelay1_p q1 s1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives one NOR input only
 Xdelay1_n q1 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS, little crossover current
 Xsense2_p s2_top p2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
 Xrdelay2 s2_top s2 vss rppd w=0.5u l=56u ; as phase 1
@@ -59,6 +66,6 @@ Xdelay2_n q2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
 * start of the operating-point search
 * With both phases low every chopper switch is open and the first stage's gates and drains float,
 * and ngspice's search from zero can then fail at ff_cold, so we start it in phase 1. This sets no
-* state, since the phases follow chop and clk alone.
+* state, since the phases follow chop, clk and pd alone.
 .nodeset v(p1)=3 v(p2)=0
 .ends furrow_clockgen

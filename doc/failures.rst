@@ -181,3 +181,18 @@ Feedback network's deck without a supply
 ----------------------------------------
 
 The first feedback deck held out at 2.6 V and ref at 1.0 V, and ``signoff run signoff/furrow_feedback.toml`` stopped the spec check with an error, because the deck never uses {vdd}, which the corners set. Where a circuit has no supply, signoff wants the row to say so in its reason. The network has no supply, but its row is in the locked limits file, which we do not edit. The deck now sets out 0.7 V under the corner's supply, at 2.3, 2.6 and 2.9 V at ss_hot, tt and ff_cold. The total does not move with the level. With out at 2.0, 2.3, 2.6 and 2.9 V the network as extracted from its layout read 9.6835 kohm at ss_hot each time, 8.6398 at tt and 7.7132 to 7.7133 at ff_cold (``signoff sim signoff/furrow_feedback.toml feedback --corner tt,ss_hot,ff_cold --at vout=...``). A reason in the locked row would let the deck go back to a fixed 2.6 V.
+
+Power-down that waited for the clock
+------------------------------------
+
+The first cut of pd in furrow_clockgen made x from a NOR of xb and pd, so that pd forced x low. The phase 2 gate takes xb and not x, though, so with clk and chop high pd pulled x low while xb stayed low, and the two NOR gates held each other in phase 2 until the clock fell. The clockgen bench, with pd rising at 13.5 us while p2 is high, showed it on the schematic at tt (``signoff sim signoff/furrow_amp.toml clockgen`` at 833fcbf). p2 fell only at 14.0 us, with the clock, so p2_pd_max_v read 3.34 V and p1_pd_min_v -0.02 V. The gaps read as before (4.28 ns), since the late swap still went through the break-before-make gates, so only the levels caught it. The NAND also kept switching into the NOR with the clock running, and the block drew 43 nA in power-down. pd now gates the clock at the NAND, through an inverter of its own, before x and xb split. pd rising then swaps to phase 1 within a gap, the levels read 3.3 V and 0.3 uV, and the block draws 0.013 nA in power-down at tt (the same run at 3f82f66, schematic).
+
+Drawn clock generator off the grid
+----------------------------------
+
+The first drawn clock generator failed LVS with both delay resistors' right heads open, because their Metal1 to the lines at the block's right end stopped at the lines' edge. With that mended, DRC found the rows' shapes off the 5 nm grid under 13 rules, 1,496 contacts among them. The script spreads the columns to fill the resistors' length, and that spacing was not rounded. It is now taken down to 10 nm, and DRC and LVS pass.
+
+Gap lengthened by the drawn wiring
+----------------------------------
+
+The first draft of the layout had each phase's delay inverter at the far side of the block from the NOR that it feeds. Its extraction read a gap of 5.15 ns at tt against 4.28 ns on the schematic, and 3.86 ns at ff_cold and 7.32 ns at ss_hot (``signoff sim signoff/furrow_clockgen.toml clockgen``). With every wiring capacitor taken out of the extracted netlist the same deck read 4.04 ns at tt. Taking out one pair of nets at a time, the lines from the delay inverters to the NOR gates (q1 and q2, 12.8 and 11.6 fF) cost 0.61 ns and the delay nodes (s1 and s2) 0.43 ns. We moved each NOR beside the delay inverter that feeds it, so that the long lines fall to the delay nodes, which carry the 150 fF cmim anyway. That read 4.94 ns at tt. Of the 4.7 fF left on q1, 1.2 fF went to the inverter's own input and 1.0 fF to the NOR's output, where the Miller effect doubles it. Each device's gate line and drain line ran side by side 0.8 um apart across the channel. The gate's line now leaves beside its device, 1.5 um from the drain's, which takes those two to 0.7 and 0.6 fF. The extracted block reads 4.83 ns at tt, 6.76 to 6.78 ns at ss_hot and 3.64 ns at ff_cold, with the two gaps within 0.02 ns of each other at each corner (``signoff run signoff/furrow_clockgen.toml`` at 98691e7).
