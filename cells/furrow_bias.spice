@@ -2,11 +2,16 @@
 .subckt furrow_bias vdd vss en vbp vcn vcp pd
 
 * power-down, pd high while en is low
-Xpd_p pd en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; drives a few small gates only
-Xpd_n pd en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; half the PMOS for a mid-rail threshold
-Xoff_vbp vbp en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; holds M5, M7 and the bias PMOS off
-Xoff_vn vn pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the NMOS pair off
-Xoff_start start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the injection off
+* The NMOS switches share one drawn row and one finger width, 4 um, the least that takes the row's
+* five straps across its finger. They carry only leakage once the loop is off.
+Xpd_p pd en vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ; twice the NMOS, threshold near 0.45 vdd
+Xpd_n pd en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; drives about 0.15 pF of pd gates in a few ns
+Xoff_vbp vbp en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; lifts the vbp line, a few pF, in tens of ns
+Xoff_vn vn pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; holds the NMOS pair off
+Xoff_start start pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; holds the injection off
+* With no current the cascode diode would leave vcn at its subthreshold 0.1 to 0.45 V, reached
+* only slowly, so we hold it at vss.
+Xoff_vcn vcn pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; holds the mirror's cascodes off
 * PMOS mirror: one amplifier unit each, 25 uA at tt
 Xpmos_diode vbp vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; gives vbp
 Xpmos_mirror vn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; feeds the NMOS diode
