@@ -4,14 +4,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pending crossings supply_corners ramp_sweep noise_breakdown chop_noise chop_precision continuous_clock model_records layout_picture datasheet_plots clean
 
-# The core's layout and the compiled model
-all: build/gds/furrow_core.gds build/model/furrow_amp.osdi
+# The drawn blocks' layouts and the compiled model
+all: build/gds/furrow_core.gds build/gds/furrow_bias.gds build/model/furrow_amp.osdi
 
 # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
 # folder, so each build takes a folder of its own, and builds of two copies can run at once.
 build/gds/furrow_core.gds: layout/furrow_core.py
 	@mkdir -p build/klayout
 	TMPDIR=$$PWD/build/klayout KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/furrow_core.py
+
+build/gds/furrow_bias.gds: layout/furrow_bias.py
+	@mkdir -p build/klayout_bias
+	TMPDIR=$$PWD/build/klayout_bias KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/furrow_bias.py
 
 build/model/furrow_amp.osdi: model/furrow_amp.va
 	@mkdir -p build/model
@@ -128,8 +132,9 @@ model_records: all
 	python3 model/records.py
 
 # One picture a drawn block, each at a size that keeps its shape
-layout_picture: build/gds/furrow_core.gds
+layout_picture: build/gds/furrow_core.gds build/gds/furrow_bias.gds
 	klayout -zz -rd cell=furrow_core -rd width=1200 -rd height=580 -r doc/layout_picture.py
+	klayout -zz -rd cell=furrow_bias -rd width=1200 -rd height=820 -r doc/layout_picture.py
 
 # The datasheet's plots, from benches on the extracted core; needs matplotlib, so not in CI.
 datasheet_plots: all
