@@ -176,3 +176,18 @@ Planted dummy fault drawn in the schematic only
 -----------------------------------------------
 
 The first patch of the planted fault dummies_on_own_phase moved the dummies' gates to switch1 and switch2 in furrow_input_chopper.spice alone. On the schematic it gave -46 to -124 nA of input current, but in the clean CI run at a304fd2 the faults check ran the row on the extracted core, whose drawn dummies still took their own inverters' lines, and no item went from pass to fail. The patch now moves the dummies' gate straps to the switches' lines in layout/furrow_core.py as well. On a copy with the patch applied, ``signoff run signoff/furrow_core.toml --only drc,lvs`` passes, and chop_input_current on the extracted core reads -32.6 to -92.5 nA over the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``), outside the 2.5 nA row at every corner. The clean CI run at 23339b1 caught it with the same figures.
+
+vcn left floating in power-down
+-------------------------------
+
+In the first cut of the power-down circuit (b500124) nothing held vcn once the bias was off. Hand runs of the bias's schematic with the extracted core, through ``signoff sim``, found vcn 39 us after en fell at 0.26 V at tt, 0.44 V at ss_cold and 0.09 V at ff_hot, and still falling at ss_cold. With no current the cascode branch's NMOS diode holds vcn where its subthreshold current equals the cascode source's leakage, and it drains towards that level only through the same subthreshold current. We added a 4 um NMOS on pd from vcn to vss. vcn is now under 50 mV about 2 ns after en begins to fall, and 39 us later it is 4 nV from vss at tt, 1 nV at ss_cold and 1.0 uV at ff_hot on the drawn bias.
+
+Power-down operating point at ss_cold
+-------------------------------------
+
+A hand deck that took the power-down figures from an operating point with en low read 1.38 nA in the bias at ss_cold, against 25 pA at tt. At ss_cold that operating point had failed gmin and source stepping and fallen back to a transient one, which had not settled. We take the figures instead from a transient, 39 us after en falls from the running state. There the bias draws 0.06 nA at ss_cold.
+
+First floorplan of the bias too long for the core's corner
+----------------------------------------------------------
+
+The first drawn bias, with the pair in four rows of twelve units and two groups of spines joined on Metal4, passed DRC and LVS but was 204 um by 66 um, longer than the largest of the core's empty corners, over its second stage, which the plan gives to the bias, the clock generator and the feedback network. By the core's drawn shapes that corner is about 140 um by 125 um. We redrew the pair in eight rows of seven units, gave every net one spine, and took the straps of the devices beside the array over the spines on Metal4. The bias is now 137.6 um by 93.1 um.
