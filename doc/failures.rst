@@ -196,3 +196,18 @@ Gap lengthened by the drawn wiring
 ----------------------------------
 
 The first draft of the layout had each phase's delay inverter at the far side of the block from the NOR that it feeds. Its extraction read a gap of 5.15 ns at tt against 4.28 ns on the schematic, and 3.86 ns at ff_cold and 7.32 ns at ss_hot (``signoff sim signoff/furrow_clockgen.toml clockgen``). With every wiring capacitor taken out of the extracted netlist the same deck read 4.04 ns at tt. Taking out one pair of nets at a time, the lines from the delay inverters to the NOR gates (q1 and q2, 12.8 and 11.6 fF) cost 0.61 ns and the delay nodes (s1 and s2) 0.43 ns. We moved each NOR beside the delay inverter that feeds it, so that the long lines fall to the delay nodes, which carry the 150 fF cmim anyway. That read 4.94 ns at tt. Of the 4.7 fF left on q1, 1.2 fF went to the inverter's own input and 1.0 fF to the NOR's output, where the Miller effect doubles it. Each device's gate line and drain line ran side by side 0.8 um apart across the channel. The gate's line now leaves beside its device, 1.5 um from the drain's, which takes those two to 0.7 and 0.6 fF. The extracted block reads 4.83 ns at tt, 6.76 to 6.78 ns at ss_hot and 3.64 ns at ff_cold, with the two gaps within 0.02 ns of each other at each corner (``signoff run signoff/furrow_clockgen.toml`` at 98691e7).
+
+vcn left floating in power-down
+-------------------------------
+
+In the first cut of the power-down circuit (b500124) nothing held vcn once the bias was off. Hand runs of the bias's schematic with the extracted core, through ``signoff sim``, found vcn 39 us after en fell at 0.26 V at tt, 0.44 V at ss_cold and 0.09 V at ff_hot, and still falling at ss_cold. With no current the cascode branch's NMOS diode holds vcn where its subthreshold current equals the cascode source's leakage, and it drains towards that level only through the same subthreshold current. We added a 4 um NMOS on pd from vcn to vss. vcn is now under 50 mV about 2 ns after en begins to fall, and 39 us later it is 4 nV from vss at tt, 1 nV at ss_cold and 1.0 uV at ff_hot on the drawn bias.
+
+Power-down operating point at ss_cold
+-------------------------------------
+
+A hand deck that took the power-down figures from an operating point with en low read 1.38 nA in the bias at ss_cold, against 25 pA at tt. At ss_cold that operating point had failed gmin and source stepping and fallen back to a transient one, which had not settled. We take the figures instead from a transient, 39 us after en falls from the running state. There the bias draws 0.06 nA at ss_cold.
+
+First floorplan of the bias too long for the core's corner
+----------------------------------------------------------
+
+The first drawn bias, with the pair in four rows of twelve units and two groups of spines joined on Metal4, passed DRC and LVS but was 204 um by 66 um, longer than the largest of the core's empty corners, over its second stage, which the plan gives to the bias, the clock generator and the feedback network. By the core's drawn shapes that corner is about 140 um by 125 um. We redrew the pair in eight rows of seven units, gave every net one spine, and took the straps of the devices beside the array over the spines on Metal4. The bias is now 137.6 um by 93.1 um.
