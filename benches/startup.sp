@@ -1,32 +1,42 @@
-* furrow_amp bias start-up after a supply ramp
+* furrow_amp bias start-up after a supply ramp, or wake-up as en rises
 .include ../cells/furrow_bias.spice
 .include ../cells/furrow_clockgen.spice
 .include ../cells/furrow_core.spice
 .include ../cells/furrow_feedback.spice
 
 * supply ramp, with the full supply as the DC value for the reference operating point
-.param ramp=1u chop=0 fclk=500k
+* wake = 1 holds the supply up from the start, with the amplifier in power-down until en rises at
+* wake_at, and counts from en crossing half the supply.
+.param ramp=1u chop=0 fclk=500k wake=0 wake_at=2u
+.param begin={wake > 0.5 ? wake_at : ramp}
 .csparam ramp_time={ramp}
 .csparam chop_mode={chop}
 .csparam clock_period={1 / fclk}
-VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+.csparam wake_mode={wake}
+.csparam begin={begin}
+.csparam supply_at_zero={wake * vdd}
+.csparam half_supply={vdd / 2}
+VDD vdd 0 dc {vdd} pwl(0 {wake * vdd} {ramp} {vdd})
 VBIAS vdd vddb 0
 VSTAGE1 vdd vdd1 0
 VSTAGE2 vdd vdd2 0
 
 * input and reference
-VIN in 0 1.0
+* A wake-up puts the output at 2.0 V, away from ref, where the feedback network holds it in
+* power-down, so that the output's own settling shows.
+VIN in 0 {1.0 + 0.1 * wake}
 VREF ref 0 1.0
 RS in inp 1k
 
 * mode pins
 * chop = 1 runs the chopper mode on a 500 kHz clock from the start of the ramp, with chop rising
-* with the supply. chop = 0 is continuous mode with the clock stopped. en rises with the supply.
+* with the supply. chop = 0 is continuous mode with the clock stopped. en rises with the supply, or
+* at wake_at in 2 ns with the clock already running.
 VCLK clock_source 0 pulse(0 {chop * vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
-VCHOP chop_source 0 dc {chop * vdd} pwl(0 0 {ramp} {chop * vdd})
+VCHOP chop_source 0 dc {chop * vdd} pwl(0 {wake * chop * vdd} {ramp} {chop * vdd})
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
-VEN enable_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+VEN enable_source 0 dc {vdd} pwl(0 0 {wake > 0.5 ? wake_at : ramp / 2} {(1 - wake) * vdd / 2} {begin + wake * 2n} {vdd})
 REN enable_source en 1k
 
 * blocks as separate instances with the load
@@ -58,30 +68,41 @@ set bias_op = "$&bias_op"
 set stage1_op = "$&stage1_op"
 set stage2_op = "$&stage2_op"
 
-* ramp from 0 V
-* ngspice starts a transient from the DC value of a PWL source, so we clear them after the op.
-alter VDD dc=0
-alter VCHOP dc=0
+let out_op = v(out)
+set out_op = "$&out_op"
+
+* ramp from 0 V, or power-down at full supply
+* ngspice starts a transient from the DC value of a PWL source, so we set them after the op.
+let chop_at_zero = chop_mode * supply_at_zero
+alter VDD dc=$&supply_at_zero
+alter VCHOP dc=$&chop_at_zero
 alter VEN dc=0
 alter RSTEER 1e15
 * Chopper mode runs 8 us after the ramp, 3 us past its row's 5 us, since its clock edges make every
 * time point dearer.
-let stop = ramp_time + 19e-6
+let stop = begin + 19e-6
 if chop_mode > 0
-  let stop = ramp_time + 8e-6
+  let stop = begin + 8e-6
 end
 tran 10n $&stop 0 20n
 let supply_at_start = v(vdd)[0]
 echo "supply_at_start = $&supply_at_start"
+* A failed meas keeps its old value, so en_rise starts from 1 s, which no run can give.
+let en_rise = 1
+if wake_mode > 0
+  meas tran en_rise when v(en)=$&half_supply rise=1
+end
+set en_rise = "$&en_rise"
 let bias = i(VBIAS)
 let stage1 = i(VSTAGE1)
 let stage2 = i(VSTAGE2)
+let output = v(out)
 let moment = time
 
 * In chopper mode every clock edge kicks the stage currents for a few nanoseconds, so there we
 * judge them averaged over one clock period, each average placed at its window's centre.
 if chop_mode > 0
-  linearize i(VBIAS) i(VSTAGE1) i(VSTAGE2)
+  linearize i(VBIAS) i(VSTAGE1) i(VSTAGE2) v(out)
   let last = length(time) - 1
   let steps = floor(clock_period / (time[1] - time[0]) + 0.5)
   let span = last - steps
@@ -91,28 +112,40 @@ if chop_mode > 0
   let stage1 = (area[$&steps, $&last] - area[0, $&span]) / clock_period
   let area = integ(i(VSTAGE2))
   let stage2 = (area[$&steps, $&last] - area[0, $&span]) / clock_period
+  let area = integ(v(out))
+  let output = (area[$&steps, $&last] - area[0, $&span]) / clock_period
   let moment = time[0, $&span] + clock_period / 2
 end
 let last = length(moment) - 1
 let bias_final = bias[last]
 let stage1_final = stage1[last]
 let stage2_final = stage2[last]
+let output_final = output[last]
 
-* A final current away from the operating point means a bias that never started.
-let dead = (abs(bias_final / $bias_op - 1) gt 0.01) + (abs(stage1_final / $stage1_op - 1) gt 0.01) + (abs(stage2_final / $stage2_op - 1) gt 0.01)
+* A final current away from the operating point means a bias that never started. A wake-up holds
+* the output to the same test.
+let dead = (abs(bias_final / $bias_op - 1) gt 0.01) + (abs(stage1_final / $stage1_op - 1) gt 0.01) + (abs(stage2_final / $stage2_op - 1) gt 0.01) + wake_mode * (abs(output_final / $out_op - 1) gt 0.01)
 
-* last time any current is outside 1% of its final value
-let outside = (abs(bias / bias_final - 1) gt 0.01) + (abs(stage1 / stage1_final - 1) gt 0.01) + (abs(stage2 / stage2_final - 1) gt 0.01)
+* last time any current, or a wake-up's output, is outside 1% of its final value
+let outside = (abs(bias / bias_final - 1) gt 0.01) + (abs(stage1 / stage1_final - 1) gt 0.01) + (abs(stage2 / stage2_final - 1) gt 0.01) + wake_mode * (abs(output / output_final - 1) gt 0.01)
 let late = vecmax(moment * (outside gt 0))
 if dead > 0
-  let settle_us = moment[last] * 1e6
+  let late = moment[last]
+end
+
+* from the start of the ramp, or from en crossing half the supply
+if wake_mode > 0
+  if $en_rise < 0.5
+    let wake_us = (late - $en_rise) * 1e6
+    echo "wake_us = $&wake_us"
+  end
 else
   let settle_us = late * 1e6
+  echo "settle_us = $&settle_us"
 end
-echo "settle_us = $&settle_us"
 
-* currents for the datasheet
+* currents and output for the datasheet
 set filetype=ascii
-write startup.raw i(VBIAS) i(VSTAGE1) i(VSTAGE2)
+write startup.raw i(VBIAS) i(VSTAGE1) i(VSTAGE2) v(out)
 .endc
 .end
