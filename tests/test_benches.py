@@ -399,6 +399,9 @@ FIGURES = {
     "chop_input_current": ["iin_na", "inp_spike_mv", "inp_spike_ns", "out_spike_mv",
                            "out_spike_ns"],
     "continuous_clock": ["change_uv", "change_average_uv"],
+    "static_gain": ["gain_error_pct"],
+    "mode_changes": ["both_high_v", "error_pct"],
+    "shutdown": ["idd_ua", "inp_na", "ref_na", "pin_ua", "out_v"],
 }
 WORKING = {
     "furrow_bias": "bias_resistor.spice",
@@ -426,3 +429,91 @@ def test_broken_cell_gives_no_figure(tmp_path, bench, broken):
 def test_broken_clock_generator_gives_no_figure(tmp_path, bench, broken):
     figures = run_bench(bench, {**WORKING, "furrow_clockgen": broken}, PARAMETERS, tmp_path)
     assert not set(FIGURES[bench]) & set(figures)
+
+
+# static phases of chopper mode
+
+@pytest.mark.parametrize("phase", [1, 2])
+@pytest.mark.parametrize("first, second", [(300.0, 5e4), (5e4, 300.0)])
+def test_static_gain_phase(tmp_path, phase, first, second):
+    a0 = first if phase == 1 else second
+    figures = run_bench("static_gain", {"furrow_amp": "amp_phase_gain.spice"},
+                        {"phase": phase, "amp_a0_first": first, "amp_a0_second": second}, tmp_path)
+    closed = a0 / (1 + a0 / 10)
+    assert figures["gain_error_pct"] == pytest.approx((closed / 10 - 1) * 100, abs=1e-3)
+
+
+def test_static_gain_two_pole(tmp_path):
+    figures = run_bench("static_gain", {"furrow_amp": "amp_two_pole.spice"},
+                        {"phase": 2, "amp_a0": 1e3, "amp_f1": 1e4, "amp_f2": 1e12, "amp_rf": 7.785e3,
+                         "amp_rg": 0.865e3}, tmp_path)
+    closed = 1e3 / (1 + 1e3 * 0.865 / 8.65)
+    assert figures["gain_error_pct"] == pytest.approx((closed / 10 - 1) * 100, abs=1e-3)
+
+
+# power-down currents
+
+@pytest.mark.parametrize("chop", [0, 1])
+@pytest.mark.parametrize("iinp, iref", [(0.3e-6, -0.05e-6), (-0.02e-6, 0.4e-6)])
+def test_shutdown_currents(tmp_path, chop, iinp, iref):
+    figures = run_bench("shutdown", {"furrow_amp": "amp_shutdown.spice"},
+                        {"chop": chop, "amp_idd": 0.12e-6, "amp_iinp": iinp, "amp_iref": iref},
+                        tmp_path)
+    assert figures["idd_ua"] == pytest.approx(0.12, rel=1e-3)
+    assert figures["inp_na"] == pytest.approx(iinp * 1e9, rel=1e-3)
+    assert figures["ref_na"] == pytest.approx(iref * 1e9, rel=1e-3)
+    assert figures["pin_ua"] == pytest.approx(max(abs(iinp), abs(iref)) * 1e6, rel=1e-3)
+    assert figures["out_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+# wake-up from en rising
+
+WAKE_STAND_INS = {"furrow_bias": "bias_woken.spice", "furrow_core": "core_woken.spice",
+                  "furrow_feedback": "feedback_resistor.spice"}
+
+
+def wake(folder, chop=0, bias=1e-6, stage1=1e-6, stage2=1e-6, output=1e-6, bias_end=1):
+    return run_bench("startup", WAKE_STAND_INS,
+                     {"wake": 1, "chop": chop, "wake_at": 2e-6, "bias_settle": bias,
+                      "bias_end": bias_end, "stage1_settle": stage1, "stage2_settle": stage2,
+                      "out_settle": output}, folder)
+
+
+@pytest.mark.parametrize("settles", [
+    (3e-6, 2e-6, 1.5e-6, 1e-6),
+    (1.5e-6, 4e-6, 2e-6, 1e-6),
+    (1.5e-6, 2e-6, 3.5e-6, 1e-6),
+    (1.5e-6, 2e-6, 1e-6, 2.5e-6),
+])
+def test_wakeup_latest(tmp_path, settles):
+    # en crosses half the supply 1 ns after wake_at, in the middle of its 2 ns edge.
+    figures = wake(tmp_path, 0, *settles)
+    assert figures["supply_at_start"] == pytest.approx(3.3, abs=1e-6)
+    assert "settle_us" not in figures
+    assert figures["wake_us"] == pytest.approx(0.99 * max(settles) * 1e6 - 0.001, abs=0.03)
+
+
+def test_wakeup_chopper_mode(tmp_path):
+    # A ramp of length tau from wake_at, averaged over the clock period T centred on t, comes
+    # within 1 % of its end at tau + T / 2 - sqrt(0.02 T tau) after wake_at.
+    figures = wake(tmp_path, 1, stage2=4e-6)
+    period, tau = 2e-6, 4e-6
+    expected = tau + period / 2 - math.sqrt(0.02 * period * tau) - 1e-9
+    assert figures["wake_us"] == pytest.approx(expected * 1e6, abs=0.03)
+
+
+def test_wakeup_dead_bias(tmp_path):
+    figures = wake(tmp_path, bias_end=0.5)
+    assert figures["wake_us"] == pytest.approx(19 - 0.001, abs=0.02)
+
+
+# mode changes
+
+@pytest.mark.parametrize("case", [1, 4, 5])
+@pytest.mark.parametrize("p1_low, p2_low", [(0.3, 0.05), (0.05, 0.3)])
+def test_mode_changes(tmp_path, case, p1_low, p2_low):
+    figures = run_bench("mode_changes", {"furrow_amp": "amp_modes.spice"},
+                        {"case": case, "amp_p1_low": p1_low, "amp_p2_low": p2_low,
+                         "amp_error": -0.011}, tmp_path)
+    assert figures["both_high_v"] == pytest.approx(max(p1_low, p2_low), abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(0.011 / 2.2 * 100, rel=1e-3)
