@@ -7,16 +7,18 @@
 * mode changes by case, each edge 2 ns
 * 1 to 3: en low for 20 ns, 1 us and 10 us while chopping
 * 4: chop low and high again while en is low
-* 5: en rising from power-down with chop high and the clock running
+* 5: en rising with chop high and the clock running, after the supply has ramped up with en low
 .param off_at={case == 5 ? 0 : 10u}
-.param off_for={case == 1 ? 20n : case == 2 ? 1u : case == 3 ? 10u : case == 4 ? 6u : 4u}
+.param off_for={case == 1 ? 20n : case == 2 ? 1u : case == 3 ? 10u : case == 4 ? 6u : 11u}
 .param on_at={off_at + off_for}
+* Case 5 starts from 0 V, and the others from the running operating point.
+.param start={case == 5 ? 0 : vdd}
 .csparam stop={off_at + off_for + 12u}
-VEN enable_source 0 dc {case == 5 ? 0 : vdd} pwl(0 {case == 5 ? 0 : vdd} {max(off_at, 1n)} {case == 5 ? 0 : vdd} {max(off_at, 1n) + 2n} 0 {on_at} 0 {on_at + 2n} {vdd})
-VCHOP chop_source 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u {case == 4 ? 0 : vdd} 14u {case == 4 ? 0 : vdd} 14.002u {vdd})
+VEN enable_source 0 dc {start} pwl(0 {start} {max(off_at, 1n)} {start} {max(off_at, 1n) + 2n} 0 {on_at} 0 {on_at + 2n} {vdd})
+VCHOP chop_source 0 dc {start} pwl(0 {start} 1u {vdd} 12u {vdd} 12.002u {case == 4 ? 0 : vdd} 14u {case == 4 ? 0 : vdd} 14.002u {vdd})
 
 * supply and input, the ideal output at 2.0 V
-VDD vdd 0 {vdd}
+VDD vdd 0 dc {start} pwl(0 {start} 1u {vdd})
 VIN in 0 1.1
 VREF ref 0 1.0
 RS in inp 1k
@@ -32,7 +34,7 @@ XA vdd 0 inp ref out clk chop en furrow_amp
 CL out 0 10p
 
 * search for the operating point from the output's own level
-.nodeset v(out)={case == 5 ? 1.0 : 2.0}
+.nodeset v(out)={case == 5 ? 0 : 2.0}
 
 .option method=trap reltol=1e-4
 .control

@@ -13,12 +13,14 @@ VPIN source inp 0
 VREF reference 0 1.0
 VREFPIN reference ref 0
 
-* mode pins, en low
-* chop = 1 runs the chopper mode on a 500 kHz clock with 2 ns edges, so that the clock generator
-* holds phase 1 against a running clock. chop = 0 stops the clock in continuous mode.
+* mode pins, en falling after 1 us
+* The run starts from the amplifier's running operating point, since with every stage off most
+* inner nodes are held by leakage alone and the search for that point is unreliable. chop = 1 runs
+* the chopper mode on a 500 kHz clock with 2 ns edges, so that the clock generator holds phase 1
+* against a running clock. chop = 0 stops the clock in continuous mode.
 VCLK clock_source 0 pulse(0 {chop * vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
 VCHOP chop_source 0 {chop * vdd}
-VEN enable_source 0 0
+VEN enable_source 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.002u 0)
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
 REN enable_source en 1k
@@ -33,26 +35,26 @@ CL out 0 10p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 10u
+tran 10n 20u
 
 * A transient that stops early still leaves its vectors, so it withholds every figure.
-let finished = time[length(time) - 1] gt (10u - 1e-12)
+let finished = time[length(time) - 1] gt (20u - 1e-12)
 if finished < 0.5
-  echo "transient stopped before 10 us"
+  echo "transient stopped before 20 us"
 end
 
 * currents averaged over the last two clock periods
 * A failed meas keeps its old value, so each starts from a value that no run can give, and a value
 * left there withholds its figure.
-let from = 10u - window
+let from = 20u - window
 let idd_average = 1
 let inp_average = 1
 let ref_average = 1
 let out_average = -1
-meas tran idd_average avg i(VDD) from=$&from to=10u
-meas tran inp_average avg i(VPIN) from=$&from to=10u
-meas tran ref_average avg i(VREFPIN) from=$&from to=10u
-meas tran out_average avg v(out) from=$&from to=10u
+meas tran idd_average avg i(VDD) from=$&from to=20u
+meas tran inp_average avg i(VPIN) from=$&from to=20u
+meas tran ref_average avg i(VREFPIN) from=$&from to=20u
+meas tran out_average avg v(out) from=$&from to=20u
 let valid = finished * (idd_average lt 0.5) * (inp_average lt 0.5) * (ref_average lt 0.5) * (out_average gt -0.5)
 if valid > 0.5
   let idd_ua = abs(idd_average) * 1e6

@@ -5,9 +5,11 @@
 .include ../cells/furrow_feedback.spice
 
 * supply ramp, with the full supply as the DC value for the reference operating point
-* wake = 1 holds the supply up from the start, with the amplifier in power-down until en rises at
-* wake_at, and counts from en crossing half the supply.
-.param ramp=1u chop=0 fclk=500k wake=0 wake_at=2u
+* wake = 1 holds the supply up from the start, takes en low at 1 us and up again at wake_at, and
+* counts from en crossing half the supply. The run starts from the running operating point, since
+* with every stage off most inner nodes are held by leakage alone and the search for that point
+* is unreliable.
+.param ramp=1u chop=0 fclk=500k wake=0 wake_at=11u
 .param begin={wake > 0.5 ? wake_at : ramp}
 .csparam ramp_time={ramp}
 .csparam chop_mode={chop}
@@ -31,12 +33,13 @@ RS in inp 1k
 * mode pins
 * chop = 1 runs the chopper mode on a 500 kHz clock from the start of the ramp, with chop rising
 * with the supply. chop = 0 is continuous mode with the clock stopped. en rises with the supply, or
-* at wake_at in 2 ns with the clock already running.
+* falls at 1 us and rises at wake_at, each in 2 ns, with the clock already running.
 VCLK clock_source 0 pulse(0 {chop * vdd} {0.5 / fclk} 2n 2n {0.5 / fclk - 2n} {1 / fclk})
 VCHOP chop_source 0 dc {chop * vdd} pwl(0 {wake * chop * vdd} {ramp} {chop * vdd})
 RCLK clock_source clk 1k
 RCHOP chop_source chop 1k
-VEN enable_source 0 dc {vdd} pwl(0 0 {wake > 0.5 ? wake_at : ramp / 2} {(1 - wake) * vdd / 2} {begin + wake * 2n} {vdd})
+VEN enable_source power_down dc {vdd} pwl(0 {wake * vdd} {ramp} {vdd})
+VOFF power_down 0 pulse(0 {-wake * vdd} 1u 2n 2n {wake_at - 1u - 2n} 1)
 REN enable_source en 1k
 
 * blocks as separate instances with the load
@@ -76,7 +79,7 @@ set out_op = "$&out_op"
 let chop_at_zero = chop_mode * supply_at_zero
 alter VDD dc=$&supply_at_zero
 alter VCHOP dc=$&chop_at_zero
-alter VEN dc=0
+alter VEN dc=$&supply_at_zero
 alter RSTEER 1e15
 * Chopper mode runs 8 us after the ramp, 3 us past its row's 5 us, since its clock edges make every
 * time point dearer.

@@ -474,7 +474,7 @@ WAKE_STAND_INS = {"furrow_bias": "bias_woken.spice", "furrow_core": "core_woken.
 
 def wake(folder, chop=0, bias=1e-6, stage1=1e-6, stage2=1e-6, output=1e-6, bias_end=1):
     return run_bench("startup", WAKE_STAND_INS,
-                     {"wake": 1, "chop": chop, "wake_at": 2e-6, "bias_settle": bias,
+                     {"wake": 1, "chop": chop, "wake_at": 11e-6, "bias_settle": bias,
                       "bias_end": bias_end, "stage1_settle": stage1, "stage2_settle": stage2,
                       "out_settle": output}, folder)
 
