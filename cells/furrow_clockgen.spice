@@ -50,16 +50,20 @@ Xdrive2_n p2 b2 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; as phase 1
 * starts only once the phase is off. The resistor and the cmim then hold the other phase back by
 * about one RC (4.4 ns at tt), and a resistor tracks the corners better than a starved gate. The
 * NMOS discharges the cmim directly, so a rising phase blocks the other one at once.
-Xsense1_p s1_top p1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small beside the resistor
-Xrdelay1 s1_top s1 vss rppd w=0.5u l=56u ; 29 kohm, 112 squares
-Xsense1_n s1 p1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; low threshold, fast reset of the delay
-Xcdelay1 s1 vss cap_cmim w=10u l=10u ; 150 fF
+* We make the RC from a low resistor and a large cmim, since at DC the resistor alone holds the
+* delay node high, against the gmin to ground that ngspice's gmin stepping adds. At 29 kohm the node
+* stays near the delay inverter's threshold until gmin falls to about 1e-5 S, and the choppers then
+* turn on in the middle of the search, where the amplifier's operating point stalls.
+Xsense1_p s1_top p1 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; on-resistance small beside the resistor
+Xrdelay1 s1_top s1 vss rppd w=1u l=28u ; 7.3 kohm, 28 squares, 1 um wide for matching
+Xsense1_n s1 p1 vss vss sg13_hv_nmos w=16u l=0.45u ng=4 ; low threshold, fast reset of the 600 fF
+Xcdelay1 s1 vss cap_cmim w=20u l=20u ; 600 fF, 4.4 ns with the resistor at tt
 Xdelay1_p q1 s1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; drives one NOR input only
 Xdelay1_n q1 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half the PMOS, little crossover current
-Xsense2_p s2_top p2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
-Xrdelay2 s2_top s2 vss rppd w=0.5u l=56u ; as phase 1
-Xsense2_n s2 p2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; as phase 1
-Xcdelay2 s2 vss cap_cmim w=10u l=10u ; as phase 1
+Xsense2_p s2_top p2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ; as phase 1
+Xrdelay2 s2_top s2 vss rppd w=1u l=28u ; as phase 1
+Xsense2_n s2 p2 vss vss sg13_hv_nmos w=16u l=0.45u ng=4 ; as phase 1
+Xcdelay2 s2 vss cap_cmim w=20u l=20u ; as phase 1
 Xdelay2_p q2 s2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
 Xdelay2_n q2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
 
