@@ -131,7 +131,7 @@ model_records: all
 layout_picture: all
 	klayout -zz -rd cell=furrow_core -rd width=1200 -rd height=580 -r doc/layout_picture.py
 	klayout -zz -rd cell=furrow_feedback -rd width=1200 -rd height=400 -r doc/layout_picture.py
-	klayout -zz -rd cell=furrow_clockgen -rd width=1200 -rd height=888 -r doc/layout_picture.py
+	klayout -zz -rd cell=furrow_clockgen -rd width=1200 -rd height=1048 -r doc/layout_picture.py
 	klayout -zz -rd cell=furrow_bias -rd width=1200 -rd height=820 -r doc/layout_picture.py
 
 # The datasheet's plots, from benches on the extracted core; needs matplotlib, so not in CI.

@@ -14,9 +14,9 @@ NAND = (dict(w=1, ng=1), dict(w=1.5, ng=1))
 NOR = (dict(w=2, ng=1), dict(w=0.5, ng=1))
 PRE = (dict(w=4, ng=1), dict(w=2, ng=1))
 DRIVE = (dict(w=16, ng=4), dict(w=8, ng=2))
-SENSE = (dict(w=1, ng=1), dict(w=4, ng=1))
-RDELAY = dict(w=0.5, l=56)
-CDELAY = dict(w=10, l=10)
+SENSE = (dict(w=4, ng=1), dict(w=16, ng=4))
+RDELAY = dict(w=1, l=28)
+CDELAY = dict(w=20, l=20)
 
 # Columns left to right, each a PMOS and an NMOS as (gate, source, drain). Phase 1's gates are on
 # the left, phase 2's on the right drawn as their mirror image, and the gated clock between them.
@@ -49,6 +49,7 @@ RING = 1.0  # ptap guard ring width
 # The gate's line leaves its strap beside the device, 1.5 um from the drain's line, since the two run
 # side by side across the channel and their coupling is Miller capacitance on each gate.
 GATE_OUT = 0.62
+SPACING = 1.0  # between columns
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -152,17 +153,15 @@ def footprint(kind, size):
 resistor = pcell("rppd", w=f"{RDELAY['w']:g}u", l=f"{RDELAY['l']:g}u")
 capacitor = pcell("cmim", w=f"{CDELAY['w']:g}u", l=f"{CDELAY['l']:g}u")
 rows_x = RING + 4.0
-resistor_x = rows_x + 0.43
-rows_end = resistor_x + RDELAY["l"]
-end_lines = {"left": (RING + 1.5, RING + 2.5), "right": (rows_end + 3.0, rows_end + 2.0)}  # outer, inner
-total_width = end_lines["right"][0] + 1.5 + RING
-
 widths = []
 for (size, _, _), _ in COLUMNS:
     spans = [footprint("pmosHV", size[0]), footprint("nmosHV", size[1])]
     widths.append(round(max(right - left for left, right in spans), 2))
-spacing = int((rows_end - rows_x - sum(widths)) / (len(COLUMNS) - 1) * 100) / 100  # on the 10 nm grid
-assert spacing >= 1.0, "the columns do not fit under the resistors"
+rows_end = round(rows_x + sum(widths) + SPACING * (len(COLUMNS) - 1), 2)
+assert rows_end - rows_x > RDELAY["l"] + 2.0, "the resistors overhang the rows"
+resistor_x = round((rows_x + rows_end - RDELAY["l"]) / 2, 2)  # centred over the rows
+end_lines = {"left": (RING + 1.5, RING + 2.5), "right": (rows_end + 3.0, rows_end + 2.0)}  # outer, inner
+total_width = end_lines["right"][0] + 1.5 + RING
 
 n_finger = max(size[1]["w"] / size[1]["ng"] for (size, _, _), _ in COLUMNS)
 p_finger = max(size[0]["w"] / size[0]["ng"] for (size, _, _), _ in COLUMNS)
@@ -170,7 +169,7 @@ n_top = RING + 1.2 + n_finger  # NMOS actives hang from here
 track_y = {net: n_top + 1.3 + TRACK_PITCH * i for i, net in enumerate(TRACKS)}
 p_bottom = max(track_y.values()) + LINE + 1.3  # PMOS actives stand on here
 ntap_y = p_bottom + p_finger + 1.2
-resistor_ys = (ntap_y + 4.0, ntap_y + 5.5)  # phase 1 below, phase 2 above
+resistor_ys = (ntap_y + 4.5, ntap_y + 6.5)  # phase 1 below, phase 2 above
 capacitor_y = resistor_ys[1] + 3.0
 total_height = capacitor_y + CDELAY["l"] + 0.6 + 2.5 + RING
 
@@ -224,8 +223,11 @@ def device(kind, size, nets, left, mirror):
         point = trans * pya.DPoint(centre, 0.25)
         wire(net, 1, point.x - 0.15, point.y - 0.15, point.x + 0.15, point.y + 0.15)
         if net in [name for name, _ in ends]:
+            # An NMOS join is as wide as the pad that its Metal3 takes, since a narrower one gives a
+            # second Via2 off the pad's centre, and the two overlap into a shape that V2.a refuses.
+            half = 0.15 if pmos else PAD / 2
             xs = sorted([dict(ends)[net].x, point.x])
-            wire(net, 2, xs[0] - 0.15, point.y - 0.15, xs[1] + 0.15, point.y + 0.15)  # fingers joined
+            wire(net, 2, xs[0] - half, point.y - half, xs[1] + half, point.y + half)  # fingers joined
         else:
             ends.append((net, point))
 
@@ -245,7 +247,7 @@ x = rows_x
 for ((size, p_nets, n_nets), mirror), column in zip(COLUMNS, widths):
     p_row += device("pmosHV", size[0], p_nets, x, mirror)
     n_row += device("nmosHV", size[1], n_nets, x, mirror)
-    x = round(x + column + spacing, 2)
+    x = round(x + column + SPACING, 2)
 
 # wells, implant and thick oxide
 p_area = pya.DBox(rows_x, p_bottom - 0.9, rows_end, ntap_y + 1.0)
