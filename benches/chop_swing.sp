@@ -32,8 +32,9 @@ CL out 0 10p
 * A gmin ten times the default and the trapezoidal method keep the run going at ff_cold, where it
 * stopped with "timestep too small" at inp as a clock edge began. With CH1's dummies, gear stopped
 * there with gmin at 1e-11 and at 1e-10 alike, in one half or the other. The gmin adds 10 pA a volt
-* at most.
-.option method=trap reltol=1e-4 gmin=1e-11
+* at most. The truncation tolerance is cut from 7 to 1, because on the schematic at ff_cold the run
+* still stopped the same way 0.6 ns into the first clock edge, and at 2 and 4 it stopped in one half.
+.option method=trap reltol=1e-4 gmin=1e-11 trtol=1
 .control
 set num_threads=1
 * Between the clock's edges the circuit moves slowly, so a 40 ns step limit is enough there.

@@ -24,6 +24,8 @@ CL out 0 10p
 
 * search for the operating point from the output's own level
 .nodeset v(out)=1.0
+* start the search near the running bias and in phase 1, as furrow_amp does
+.nodeset v(vbp)=2.4 v(p1)=3 v(p2)=0
 
 .option method=gear reltol=1e-4
 .control

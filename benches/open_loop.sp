@@ -26,6 +26,8 @@ CL out 0 10p
 
 * search for the operating point from the output's own level
 .nodeset v(out)={vcm}
+* start the search near the running bias and in phase 1, as furrow_amp does
+.nodeset v(vbp)=2.4 v(p1)=3 v(p2)=0
 
 * The inductor closes the loop at DC only, and the capacitor holds inn at AC ground so that the
 * low-frequency reading is the open-loop gain and not the closed-loop one.

@@ -57,8 +57,10 @@ VSTEER vdd steer 0.8
 RSTEER steer vbp 100meg
 
 * The trapezoidal method keeps the chopper-mode ramp going at ff_wcs_cold, where gear stopped with
-* "timestep too small" at inp as a clock edge began.
-.option method=trap reltol=1e-4
+* "timestep too small" at inp as a clock edge began. Its truncation tolerance is cut from 7 to 1,
+* because on the schematic at ff_cold the default steps stopped the same way at 3 us, and steps held
+* under 5 ns instead let the averaged stage 1 current drift by 2 % over 5 us.
+.option method=trap reltol=1e-4 trtol=1
 .control
 set num_threads=1
 

@@ -18,6 +18,8 @@ RCHOP chop_source chop 1k
 VPD pd_source 0 0
 RPD pd_source pd 1k
 XG vdd 0 clk chop pd p1 p2 furrow_clockgen
+* start the search in phase 1, as furrow_amp does
+.nodeset v(p1)=3 v(p2)=0
 
 * input chopper as XCH1 in furrow_stage1
 * The pair's gates draw no current at DC or at 10 kHz, so we leave them out.

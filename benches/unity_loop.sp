@@ -27,6 +27,8 @@ CL out 0 10p
 * search for the operating point from the loop's own level
 * The search from zero can stall at ff_cold with the chopper's switches in the loop.
 .nodeset v(out)={vcm} v(inn)={vcm}
+* start the search near the running bias and in phase 1, as furrow_amp does
+.nodeset v(vbp)=2.4 v(p1)=3 v(p2)=0
 
 * loop break
 VPROBE out inn dc 0 ac 0

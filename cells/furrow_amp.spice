@@ -14,4 +14,12 @@ XW1 fb vss cparasitic c=50f
 XW2 vbp vss cparasitic c=50f
 XW3 p1 vss cparasitic c=100f
 XW4 p2 vss cparasitic c=100f
+
+* start of the operating-point search
+* The bias has a second, dead state at zero current, and with both phases low every chopper switch
+* is open and the first stage floats, so we start the search near the running vbp and in phase 1.
+* The nodesets sit here, on the nets between the blocks, because extraction drops any nodeset
+* inside a drawn block. They set no state, since the start-up holds the dead state off and the
+* phases follow chop, clk and pd alone.
+.nodeset v(vbp)=2.4 v(p1)=3 v(p2)=0
 .ends furrow_amp

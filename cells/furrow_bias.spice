@@ -36,10 +36,4 @@ Xcascode_source vcn vbp vdd vdd sg13_hv_pmos w=72u l=1u ng=8 ; one amplifier uni
 Xcascode_diode vcn vcn cascode_tap vss sg13_hv_nmos w=13.4u l=0.45u ng=2 ; a sixth of M3c
 Xcascode_upper cascode_tap vcp vss rppd w=1u l=21u ; 5.5 kohm, the mirror's drains near 0.36 V at tt
 Xcascode_resistor vcp vss vss rppd w=1u l=36u ; 9.4 kohm, vcp near 0.23 V at tt
-
-* start of the operating-point search
-* The loop has a second, dead state at zero current, and the search from zero takes gmin stepping
-* to leave it, so we start it near the running vbp of vdd - 0.9 V. It sets no state, since the
-* start-up holds the dead state off.
-.nodeset v(vbp)=2.4
 .ends furrow_bias

@@ -66,10 +66,4 @@ Xsense2_n s2 p2 vss vss sg13_hv_nmos w=16u l=0.45u ng=4 ; as phase 1
 Xcdelay2 s2 vss cap_cmim w=20u l=20u ; as phase 1
 Xdelay2_p q2 s2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as phase 1
 Xdelay2_n q2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as phase 1
-
-* start of the operating-point search
-* With both phases low every chopper switch is open and the first stage's gates and drains float,
-* and ngspice's search from zero can then fail at ff_cold, so we start it in phase 1. This sets no
-* state, since the phases follow chop, clk and pd alone.
-.nodeset v(p1)=3 v(p2)=0
 .ends furrow_clockgen

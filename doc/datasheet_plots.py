@@ -23,14 +23,14 @@ class PlotError(Exception):
     pass
 
 
-def simulate(bench, corner, raw, names, at=None):
+def simulate(bench, corner, raw, names, at=()):
     """Run one bench at one corner and return the named vectors of the raw file it wrote."""
     # No plot uses mismatch, so --samples 0 leaves out the sample runs.
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     folder = corner
-    if at:
-        command += ["--at", at]
-        folder += "_" + at.replace("=", "_")
+    for setting in at:
+        command += ["--at", setting]
+        folder += "_" + setting.replace("=", "_")
     if subprocess.run(command, cwd=ROOT).returncode != 0:
         raise PlotError(f"signoff sim {bench} at {corner} failed")
 
@@ -96,7 +96,7 @@ def open_loop():
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5))
     for corner in THREE_CORNERS:
         curves = simulate("open_loop", corner, "open_loop.raw", ["frequency", "gain", "phase_deg"],
-                          at="vcm=1.0")
+                          at=["vcm=1.0"])
         frequency = curves["frequency"].real
         gain_axes.semilogx(frequency, curves["gain"].real, LINE_STYLES[corner], label=corner)
         phase_axes.semilogx(frequency, curves["phase_deg"].real, LINE_STYLES[corner])
@@ -141,6 +141,31 @@ def startup():
     save(figure, [axes], "startup.png")
 
 
+def wakeup():
+    """en held low for 10 us and rising at 11 us, in both modes at tt."""
+    figure, (output_axes, current_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    currents = [("i(vbias)", "bias"), ("i(vstage1)", "stage 1"), ("i(vstage2)", "stage 2")]
+    names = ["time", "v(out)"] + [name for name, _ in currents]
+    for chop, label in [(0, "continuous"), (1, "chopper, 500 kHz")]:
+        curves = simulate("startup", "tt", "startup.raw", names, at=[f"chop={chop}", "wake=1"])
+        time_us = curves["time"] * 1e6 - 11
+        output_axes.plot(time_us, curves["v(out)"], label=label)
+        if chop == 0:
+            for name, current in currents:
+                current_axes.semilogy(time_us, numpy.maximum(abs(curves[name]) * 1e6, 1e-4),
+                                      label=current)
+    output_axes.set_xlim(-1, 4)
+    output_axes.set_ylabel("Output (V)")
+    output_axes.legend(title="tt, ideal output 2.0 V", loc="lower right", fontsize="small",
+                       title_fontsize="small")
+    current_axes.set_ylim(1e-3, 3000)
+    current_axes.set_xlabel("Time from en rising (us)")
+    current_axes.set_ylabel("Supply current (uA)")
+    current_axes.legend(title="continuous", loc="lower right", fontsize="small",
+                        title_fontsize="small")
+    save(figure, [output_axes, current_axes], "wakeup.png")
+
+
 def main():
     try:
         noise_spectrum()
@@ -148,6 +173,7 @@ def main():
         open_loop()
         closed_loop()
         startup()
+        wakeup()
     except (PlotError, RawError, chop_noise.EstimateError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

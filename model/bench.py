@@ -40,6 +40,8 @@ VIN inp cm dc 0 ac 0
 XB vddb 0 en vbp vcn vcp pd furrow_bias
 XG vddb 0 clk chop pd p1 p2 furrow_clockgen
 XC vdd1 vdd2 0 vbp vcn vcp pd inp inn out p1 p2 furrow_core
+* start the search near the running bias and in phase 1, as furrow_amp does
+.nodeset v(vbp)=2.4 v(p1)=3 v(p2)=0
 LF out inn 1G
 CF inn cm 1
 """
@@ -136,6 +138,8 @@ VIN inp inn 0
 XB vddb 0 en vbp vcn vcp pd furrow_bias
 XG vddb 0 clk chop pd p1 p2 furrow_clockgen
 XC vdd1 vdd2 0 vbp vcn vcp pd inp inn out p1 p2 furrow_core
+* start the search near the running bias and in phase 1, as furrow_amp does
+.nodeset v(vbp)=2.4 v(p1)=3 v(p2)=0
 VOUT out 0 {{vdd/2}}
 
 .control
