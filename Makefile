@@ -4,14 +4,28 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pending crossings supply_corners ramp_sweep noise_breakdown chop_noise chop_precision continuous_clock mode_changes operating_points model_records layout_picture datasheet_plots clean
 
-# The drawn blocks' layouts and the compiled model
-all: $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py)) build/model/furrow_amp.osdi
+# The drawn blocks' layouts, their netlists for simulation and the compiled model
+all: $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py)) \
+	$(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py)) build/model/furrow_amp.osdi
 
 # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
 # folder, so each build takes a folder of its own, and builds of two copies can run at once.
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/klayout_$*
 	TMPDIR=$$PWD/build/klayout_$* KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+# Magic's netlist of each drawn block with the parallel fingers of every device merged into one, so
+# that the benches simulate about a tenth of the devices. signoff checks it against the schematic and
+# against Magic's capacitance before it simulates it. signoff extract refuses a layout that does not
+# match its schematic, and the build then leaves the netlist out and goes on, so that signoff run
+# judges that layout, where lvs fails and pex finds no netlist.
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py layout/extraction.toml
+	@rm -f $@
+	@if signoff extract layout/extraction.toml $* --to build/magic_extracted/$*; then \
+		python3 scripts/merge_fingers.py build/magic_extracted/$*/$*.spice $@; \
+	else \
+		echo "$*: no netlist for simulation, since signoff extract refused the layout"; \
+	fi
 
 build/model/furrow_amp.osdi: model/furrow_amp.va
 	@mkdir -p build/model
