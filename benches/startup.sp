@@ -89,7 +89,13 @@ let stop = begin + 19e-6
 if chop_mode > 0
   let stop = begin + 8e-6
 end
-tran 10n $&stop 0 20n
+* A ramp starts from a chip with every node discharged (uic), since with the supply at 0 V and the
+* input and ref at 1.0 V the search for an operating point fell back to a transient one at ff_cold.
+if wake_mode > 0
+  tran 10n $&stop 0 20n
+else
+  tran 10n $&stop 0 20n uic
+end
 let supply_at_start = v(vdd)[0]
 echo "supply_at_start = $&supply_at_start"
 * A failed meas keeps its old value, so en_rise starts from 1 s, which no run can give.

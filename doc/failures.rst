@@ -211,3 +211,43 @@ First floorplan of the bias too long for the core's corner
 ----------------------------------------------------------
 
 The first drawn bias, with the pair in four rows of twelve units and two groups of spines joined on Metal4, passed DRC and LVS but was 204 um by 66 um, longer than the largest of the core's empty corners, over its second stage, which the plan gives to the bias, the clock generator and the feedback network. By the core's drawn shapes that corner is about 140 um by 125 um. We redrew the pair in eight rows of seven units, gave every net one spine, and took the straps of the devices beside the array over the spines on Metal4. The bias is now 137.6 um by 93.1 um.
+
+Operating point stalled on the clock generator's delay nodes
+------------------------------------------------------------
+
+With the first power-down circuit the schematic's operating point failed at the cold corners, open_loop among them (``signoff sim signoff/furrow_amp.toml open_loop --corner ff_cold --samples 0 --schematic``). Each phase's delay node was held high at DC only by its 29 kohm delay resistor, against the gmin to ground that ngspice's gmin stepping adds. That node stayed near its inverter's threshold until gmin fell to about 1e-5 S, so the phases, and with them the choppers, changed state in the middle of the search, and the amplifier's operating point stalled there. Ideal resistors of 7.2 kohm or less in place of the rppd let every open_loop point converge on the schematic. The delay is now 7.3 kohm of rppd (28 squares of 1 um) on a 600 fF cmim, the same 4.4 ns at tt, with the sense devices four times wider so that they keep their ratio to the resistor and the cmim. The block was redrawn to match, and its gap reads 3.3 to 6.3 ns over the corners after extraction.
+
+Nodesets lost in extraction
+---------------------------
+
+The bias and the clock generator each carried a nodeset in their schematics, vbp at 2.4 V and the phases in phase 1, to start the search in the running state. Extraction drops them, so once every block came in extracted the search started from zero. With the delay nodes mended the schematic then converged in every run of open_loop, closed_loop, supply, unity_loop, static_gain, shutdown and startup at the five corners, but the extraction failed closed_loop at ff_cold and static_gain in phase 1 at ss_cold and ff_cold and in phase 2 at ff_cold, and static_gain fell back to a transient operating point in phase 2 at tt (``signoff sim`` at 2445d92). Every failure was in the first point of the DC sweep, at 0.96 V in. More iterations, a fixed gmin ladder of 50 steps or 100 source steps did not help. The nodesets now sit in furrow_amp, on the nets between the blocks, and the decks that wire the blocks themselves repeat them. With them each of the failed runs converged by gmin stepping, in 12 to 14 s against 45 s before. results/operating_points.txt holds the run of every bench (``make operating_points``).
+
+Operating point without noopiter
+--------------------------------
+
+We tried to drop the option noopiter, which makes ngspice go straight to gmin stepping. With the delay nodes mended but before the nodesets were moved, and with every block extracted, the first 46 runs of the same seven benches without it held 9 failures and 11 fallbacks to a transient operating point, in open_loop, unity_loop, supply, startup and closed_loop at tt, ss_cold and ff_cold. With noopiter the same runs gave four failures and one fallback, all in the DC sweeps that the nodesets then mended. So the configurations keep noopiter, and it now holds on the schematic as well, since its failures there came from the delay nodes.
+
+Power-down operating point in the benches
+-----------------------------------------
+
+The first shutdown deck took en low from the start and searched for the operating point in power-down, and the first wake-up deck did the same before en rose. With every stage off most inner nodes are held by leakage alone, and the search failed in 4 of the 10 wake-up runs. Both decks now start from the running operating point and take en low at 1 us, and the shutdown deck averages the currents over the last two clock periods of 20 us, 19 us after en falls. The wake-up deck holds en low for 10 us before it rises.
+
+Chopper-mode transients stopped on the schematic
+------------------------------------------------
+
+The chopper-mode start-up stopped at 3.0 us at ff_cold on the schematic with "timestep too small" at inp, as a clock edge began, while the extraction ran. Steps held under 5 ns got through, but the trapezoidal method then let the stage 1 current averaged over a clock period drift from 300.7 to 306 uA over 5 us, and the settle time read 4.67 us. Gear got through as well, at 2.04 us, but it stopped at ff_wcs_cold on the extracted core earlier. The deck now keeps the trapezoidal method with its truncation tolerance cut from 7 to 1, which gets through with the stage 1 current flat at 307.4 uA and reads 2.04 us, as gear does. chop_swing stopped in the same way on the schematic at ff_cold, in both halves, 0.6 ns into the first clock edge (``make operating_points``). A truncation tolerance of 1 or 3 got both halves through and 2 or 4 only one of them, so chop_swing takes 1 too. That makes each chop_swing run on the extracted blocks about 1.6 times longer (4 min 21 s against 2 min 46 s at tt, by hand), and the error moves by under 0.0001 %. ``signoff sim signoff/furrow_amp.toml chop_swing startup --corner ff_cold --samples 0 --schematic`` at f554e19 runs through, with chop_function at 0.294 % and chop_startup at 2.04 us.
+
+Shutdown deck's comparisons read as redirections
+------------------------------------------------
+
+The first shutdown deck picked the larger pin current with ``<`` in a let, and ngspice's control language took it as a redirection of the command's input. It wrote nothing useful and gave no error. The deck now uses ``lt`` and ``gt``, as the other decks do.
+
+Planted fault mirror_diode_kept missed by the phase margin
+----------------------------------------------------------
+
+mirror_diode_kept leaves M3 a diode in phase 2, which cuts the first stage's gain there to about 3. The phase margin does not catch it, since the loop still crosses unity near 10 MHz with 80 deg, and it stayed a listed miss for two rounds. The static_gain bench now takes the closed-loop DC gain in each static phase from two operating points, and the row chop_gain_error holds it within 0.3 %. With the fault the gain error reads -100 % in both phases at tt and ff_cold, with the output no longer following the input, against -0.0033 to -0.0069 % without it.
+
+CI over its time with every block extracted
+-------------------------------------------
+
+The first whole CI run with all four blocks extracted (b8587b4) spent 1350 s on the spec check of furrow_amp alone, against 693 s when only the core was extracted, and its faults were still running after 30 minutes, so it would have passed its 25 minutes by far. Magic extracts every finger as a device of its own, 1,092 in all against 95 in the schematics, and the run time follows the devices. closed_loop took 12.9 s at tt, against 0.7 s on the schematics. ``make`` now merges the parallel fingers of each extracted netlist into one device repeated by m, with the fingers' mean areas (scripts/merge_fingers.py), and every configuration simulates that netlist through signoff's extracted key, which checks it against the schematic and against Magic's capacitance. closed_loop then takes 1.1 s and reads the same gain error and a bandwidth 0.02 % lower, and unity_loop at ff_cold and vcm = 1.2 V reads 58.34 deg against 58.38 deg (hand runs on the netlists of f554e19). Our first merge drew one device of ng fingers instead, and it read that phase margin 0.8 deg higher, because PSP then takes the diffusions as shared between fingers and counts fewer gate edges, so we repeat one finger with m. The kit's mismatch model draws one sample for the merged device, where Magic's netlist drew one a finger. Its threshold and mobility terms scale with m, w and l, so they spread the same either way, but its width and length terms are drawn once for all of a device's fingers.

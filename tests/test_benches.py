@@ -360,7 +360,8 @@ def test_startup_latest_current(tmp_path, bias, stage1, stage2):
     figures = run_bench("startup", STARTUP_STAND_INS,
                         {"bias_settle": bias, "bias_end": 1, "stage1_settle": stage1,
                          "stage2_settle": stage2}, tmp_path)
-    assert figures["supply_at_start"] == pytest.approx(0, abs=1e-9)
+    # A ramp runs with uic, and ngspice then keeps no point at 0 s: its first is at 0.1 ns.
+    assert figures["supply_at_start"] == pytest.approx(0, abs=1e-3)
     assert figures["settle_us"] == pytest.approx(0.99 * max(bias, stage1, stage2) * 1e6, abs=0.03)
 
 
