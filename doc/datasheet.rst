@@ -1,7 +1,7 @@
 furrow_amp datasheet
 ====================
 
-furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 16 uV and its input current within 1.4 nA from a 1 kohm source.
+furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 16 uV and its input current within 1.4 nA from a 1 kohm source. With en low it draws about 0.1 uA at worst and wakes within 2 us.
 
 Design
 ------
@@ -35,13 +35,13 @@ The amplifier is a two-stage Miller design. A PMOS pair with an NMOS mirror load
      - NMOS common source of 480 um by 1.25 um, PMOS source of 40 bias units, C_c of 11.5 pF (two cmim of 62 um), R_z of 0.67 kohm (rppd)
      - 1005 uA
    * - furrow_clockgen
-     - 3.3 V gates that make the break-before-make phases p1 and p2 from clk
+     - 3.3 V gates that make the break-before-make phases p1 and p2 from clk, each phase's delay a 7.3 kohm rppd on a 600 fF cmim, with p1 held high while chop is low or pd is high
      - 0 at rest, 2.2 uA at 500 kHz
    * - furrow_feedback
      - ten rppd units of 10 um by 33 um, 0.865 kohm each
      - 0 at rest
 
-furrow_core holds the two stages with the choppers, C_c and R_z, and it is drawn (see Layout). The bias, the clock generator and the feedback network are delivered as schematics and are not drawn yet.
+furrow_core holds the two stages with the choppers, C_c and R_z. Each of the four blocks is drawn (see Layout), and every figure here comes from all four extracted from their layouts unless it says otherwise. The top level, furrow_amp, is still a netlist that joins them, with estimated wire loads between the blocks (50 fF on fb and on vbp, 100 fF on each of p1 and p2) until the macro is drawn.
 
 Pins
 ----
@@ -74,8 +74,11 @@ Pins
    * - chop
      - input
      - high for chopper mode, low for continuous mode, 3.3 V CMOS levels
+   * - en
+     - input
+     - high for on, low for power-down, 3.3 V CMOS levels (see Power-down)
 
-The drawn core has the pins vdd1 (stage 1 supply), vdd2 (stage 2 supply), vss, vbp, vcn and vcp (bias and cascode gates from furrow_bias), inp, inn, out, and the phases p1 and p2 from furrow_clockgen. The two supply pins are kept apart in the layout so that the output stage's current does not flow in the pair's supply. In furrow_amp both connect to vdd and inn connects to the feedback tap.
+The drawn core has the pins vdd1 (stage 1 supply), vdd2 (stage 2 supply), vss, vbp, vcn and vcp (bias and cascode gates from furrow_bias), pd (power-down from furrow_bias), inp, inn, out, and the phases p1 and p2 from furrow_clockgen. The two supply pins are kept apart in the layout so that the output stage's current does not flow in the pair's supply. In furrow_amp both connect to vdd and inn connects to the feedback tap.
 
 Operating conditions
 --------------------
@@ -118,7 +121,7 @@ Every figure below is judged at five corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 
 Performance
 -----------
 
-Each row below is judged by ``signoff run signoff/furrow_amp.toml``, the run that CI makes through ``make test``. Every transistor bench simulates furrow_core as extracted from its layout (capacitance only), with the bias and the feedback network as schematics. The model rows come from the model bench in the same run, which fills the Verilog-A model from block simulations of that extracted core at each corner. Worst means the worst over the five corners, and over both input common modes where the row sweeps them.
+Each row below is judged by ``signoff run signoff/furrow_amp.toml``, the run that CI makes through ``make test``, here its run at cd3632c. Every transistor bench simulates the four blocks as extracted from their layouts (capacitance only), with the parallel fingers of each device merged (see Layout). The model rows come from the model bench in the same run, which fills the Verilog-A model from block simulations of the extracted bias and core at each corner. Worst means the worst over the five corners, and over both input common modes where the row sweeps them.
 
 .. list-table::
    :header-rows: 1
@@ -134,61 +137,61 @@ Each row below is judged by ``signoff run signoff/furrow_amp.toml``, the run tha
      - at most 12 nV/rtHz
      - 9.25 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - open_loop_gain
      - at least 80 dB
      - 106.4 dB
      - ff_hot, vcm 0.8 V
-     - extracted core
+     - extracted blocks
      - met
    * - phase_margin
      - at least 55 deg
-     - 58.4 deg
+     - 58.3 deg
      - ff_cold, vcm 1.2 V
-     - extracted core
+     - extracted blocks
      - met
    * - bandwidth
      - at least 1.5 MHz
      - 1.63 MHz
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - offset_sigma
      - at most 2 mV
-     - 0.29 mV
-     - ss_hot, 30 samples
-     - extracted core
+     - 0.32 mV
+     - ff_hot, 30 samples
+     - extracted blocks
      - met
    * - startup
      - at most 5 us
-     - 1.67 us
+     - 1.81 us
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - supply_current
      - at most 1.5 mA at tt
      - 1.38 mA
      - tt
-     - extracted core
+     - extracted blocks
      - met
    * - function_typical
      - at most 1 %
      - 0.16 %
      - tt
-     - extracted core
+     - extracted blocks
      - met
    * - function
      - at most 1 %
      - 0.21 %
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - model_agreement
      - within 15 %
-     - -3.16 %
+     - -3.21 %
      - ff_hot
-     - model and extracted core
+     - model and extracted blocks
      - met
    * - model_bandwidth
      - at least 1.5 MHz
@@ -200,19 +203,19 @@ Each row below is judged by ``signoff run signoff/furrow_amp.toml``, the run tha
      - at most 40 nV/rtHz
      - 36.5 nV/rtHz
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - gain_error (stretch)
      - within 0.3 %
      - -0.0069 %
      - ff_hot
-     - extracted core
+     - extracted blocks
      - met
    * - gain_error_mismatch (stretch)
      - within 0.3 %
-     - -0.207 %
-     - ff_hot, 30 samples
-     - extracted core
+     - 0.171 %
+     - ss_cold, 30 samples
+     - extracted blocks
      - met
 
 The function rows sweep the ideal output from 0.4 to 2.6 V and take the largest output error as a share of the 2.2 V span. The offset and gain error rows draw the kit's mismatch for every device and resistor unit, with fixed seeds. All of these are continuous mode, with chop low and the clock stopped. noise_1k is met since the mirror went to 4.5 um when the first stage was redrawn for the chopper mode, and the cascoded stage took it from 38.3 to 36.5 nV/rtHz. The crossed corners are in results/crossings.txt.
@@ -220,7 +223,7 @@ The function rows sweep the ideal output from 0.4 to 2.6 V and take the largest 
 Curves
 ------
 
-The plots are drawn by ``make datasheet_plots`` (doc/datasheet_plots.py), which runs ``signoff sim`` on the benches with furrow_core extracted and plots what they write.
+The plots are drawn by ``make datasheet_plots`` (doc/datasheet_plots.py), which runs ``signoff sim`` on the benches with every block extracted and plots what they write.
 
 .. figure:: noise_spectrum.png
 
@@ -252,7 +255,7 @@ Black's converter array was built in a 10 um metal-gate CMOS process on a 10 V s
 Tracking of the zero
 --------------------
 
-The model bench measures gm6 and the compensation branch alone at each corner (R_z and C_c, with the bias line held at AC ground so that only the branch is seen). ``make model_records`` collects them in results/zero_tracking.txt. The zero lies at gm6 / (2 pi C_c (gm6 R_z - 1)). Against it we set a fixed resistor of R_z's tt value, 655.6 ohm, at every corner.
+The model bench measures gm6 and the compensation branch alone at each corner (R_z and C_c, with the bias line held at AC ground so that only the branch is seen). ``make model_records`` collects them in results/zero_tracking.txt, here from its run at f554e19 with every block extracted. The zero lies at gm6 / (2 pi C_c (gm6 R_z - 1)). Against it we set a fixed resistor of R_z's tt value, 656.5 ohm, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -267,46 +270,46 @@ The model bench measures gm6 and the compensation branch alone at each corner (R
      - zero, fixed (MHz)
    * - tt
      - 8.02
-     - 655.6
-     - 5.26
-     - 27.5
-     - 5.26
-     - 27.5
+     - 656.5
+     - 5.27
+     - 25.7
+     - 5.27
+     - 25.7
    * - ss_cold
      - 7.39
-     - 715.0
+     - 715.9
      - 5.29
-     - 22.9
+     - 21.5
      - 4.85
-     - 25.6
+     - 23.9
    * - ss_hot
      - 6.79
-     - 733.7
-     - 4.98
-     - 22.7
-     - 4.45
-     - 26.2
+     - 734.6
+     - 4.99
+     - 21.2
+     - 4.46
+     - 24.5
    * - ff_cold
      - 9.36
-     - 585.8
-     - 5.48
-     - 33.8
+     - 586.7
+     - 5.49
+     - 31.6
      - 6.14
-     - 29.5
+     - 27.6
    * - ff_hot
      - 8.34
-     - 600.6
-     - 5.01
-     - 33.7
-     - 5.47
-     - 30.3
+     - 601.5
+     - 5.02
+     - 31.5
+     - 5.48
+     - 28.3
 
-With rppd, gm6 R_z stays within 4.98 to 5.48 (about 5 % either side of tt). A fixed resistor would let it spread from 4.45 to 6.14 (about 16 % either side). The zero frequency itself still moves with gm6 / C_c, as the unity-gain frequency does, so its place relative to the unity-gain frequency is what the tracking keeps.
+With rppd, gm6 R_z stays within 4.99 to 5.49 (about 5 % either side of tt). A fixed resistor would let it spread from 4.46 to 6.14 (about 16 % either side). The zero frequency itself still moves with gm6 / C_c, as the unity-gain frequency does, so its place relative to the unity-gain frequency is what the tracking keeps.
 
 Supply current
 --------------
 
-The supply_current row binds at tt alone, where the specification sets 1.5 mA. The constant-gm bias holds gm nearly constant, so its current rises where the mobility falls (hot) and where the resistors are low (bcs). The fast and hot corners therefore draw more than the limit. In chopper mode each figure rises by 3 to 4 uA, the clock generator's current, the switches' and dummies' gate charge and CH1's inverters at 500 kHz. The five corners come from ``make supply_corners`` (results/supply_corners.txt) and the crossed corners from ``make crossings`` (results/crossings.txt), both on the extracted core.
+The supply_current row binds at tt alone, where the specification sets 1.5 mA. The constant-gm bias holds gm nearly constant, so its current rises where the mobility falls (hot) and where the resistors are low (bcs). The fast and hot corners therefore draw more than the limit. In chopper mode each figure rises by 3 to 4 uA, the clock generator's current, the switches' and dummies' gate charge and CH1's inverters at 500 kHz. The five corners come from ``make supply_corners`` (results/supply_corners.txt) and the crossed corners from ``make crossings`` (results/crossings.txt). Both records were made before power-down, on the extracted core with the other blocks as schematics, and have not been rerun. At tt the CI run at cd3632c, with every block extracted, reads 1.380 mA.
 
 .. list-table::
    :header-rows: 1
@@ -456,8 +459,8 @@ Pins and clock
      - vss and vdd
      - design. The benches drive clk and chop through 1 kohm with 2 ns edges
    * - Gap between p1 and p2, both under 1.0 V
-     - 3.21 ns (ff_cold) to 6.02 ns (ss_hot), held between 2 and 10 ns
-     - clock_gap and clock_gap_max, clockgen bench, schematic, CI run
+     - 3.33 ns (ff_cold) to 6.29 ns (ss_hot), held between 2 and 10 ns
+     - clock_gap and clock_gap_max, clockgen bench, extracted clock generator, CI run at cd3632c
    * - Edges of p1 and p2 into both choppers
      - under 0.7 ns, 10 to 90 %
      - clockgen bench, schematic
@@ -465,12 +468,12 @@ Pins and clock
      - 2.2 uA at tt
      - clockgen bench, schematic
 
-The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running, and the output moves by at most 0.0004 uV at every corner (results/continuous_clock.txt, extracted core).
+The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running, and the output moves by at most 0.0004 uV at every corner (results/continuous_clock.txt, on the extracted core with the other blocks as schematics, before power-down).
 
 Figures in chopper mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-These rows are the project's own, in signoff/furrow_amp.toml beside the locked ones, and are held like them. Every bench simulates the extracted core. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise rows are estimates from .noise, as described below.
+These rows are the project's own, in signoff/furrow_amp.toml beside the locked ones, and are held like them. Every bench simulates the extracted blocks, and the figures come from the CI run at cd3632c. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise rows are estimates from .noise, as described below. chop_gain_error holds the amplifier in each static phase and takes the closed-loop DC gain from two operating points, which catches a first stage whose gain has fallen in one phase (the planted fault mirror_diode_kept).
 
 .. list-table::
    :header-rows: 1
@@ -486,91 +489,97 @@ These rows are the project's own, in signoff/furrow_amp.toml beside the locked o
      - at least 55 deg
      - 58.3 deg
      - ff_cold, vcm 1.2 V
-     - extracted core
+     - extracted blocks
+     - met
+   * - chop_gain_error
+     - within 0.3 %
+     - -0.0069 %
+     - ff_hot, phase 1
+     - extracted blocks
      - met
    * - chop_function
      - at most 1 %
      - 0.54 %
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - chop_offset_sigma
      - at most 20 uV
-     - 1.25 uV
+     - 2.36 uV
      - ff_cold, 10 samples
-     - extracted core
+     - extracted blocks
      - met
    * - chop_offset_mean
      - within 20 uV
-     - 15.5 uV
+     - 16.1 uV
      - ss_hot, 10 samples
-     - extracted core
+     - extracted blocks
      - met
    * - chop_input_current
      - within 2.5 nA
-     - -1.32 nA
-     - ff_cold, mismatch off
-     - extracted core
+     - 0.83 nA
+     - ff_hot, mismatch off
+     - extracted blocks
      - met
    * - chop_noise_1k
      - at most 12 nV/rtHz
      - 8.79 nV/rtHz
      - ss_hot
-     - extracted core, estimate from .noise
+     - extracted blocks, estimate from .noise
      - met
    * - chop_noise_10
      - at most 15 nV/rtHz
      - 8.79 nV/rtHz
      - ss_hot
-     - extracted core, estimate from .noise
+     - extracted blocks, estimate from .noise
      - met
    * - chop_supply_current
      - at most 1.5 mA at tt
-     - 1.38 mA
+     - 1.39 mA
      - tt
-     - extracted core
+     - extracted blocks
      - met
    * - chop_startup
      - at most 5 us
-     - 2.28 us
+     - 2.40 us
      - ss_hot
-     - extracted core
+     - extracted blocks
      - met
    * - clock_gap
      - 2 to 10 ns
-     - 3.21 ns
+     - 3.33 ns
      - ff_cold
-     - schematic
+     - extracted clock generator
      - met
    * - clock_gap_max
      - at most 10 ns
-     - 6.02 ns
+     - 6.29 ns
      - ss_hot
-     - schematic
+     - extracted clock generator
      - met
    * - chop_ripple
      - printed
-     - 32.4 to 38.6 mV peak to peak
+     - 35.0 to 51.8 mV peak to peak
      - tt, 10 samples
-     - extracted core
+     - extracted blocks
      - printed
    * - g_to_n1
      - printed
      - -1.8 to +7.6 mV
      - every corner, vcm 0.8 and 1.2 V
-     - extracted core
+     - extracted blocks
      - printed
    * - ch1_resistance
      - printed
      - 85.1 ohm
      - ss_hot, vcm 1.2 V
-     - schematic
+     - input chopper's schematic
      - printed
 
 DC precision
 ~~~~~~~~~~~~
 
-Chopping removes the spread of the offset over mismatch. offset_sigma is 0.29 mV in continuous mode and chop_offset_sigma 1.25 uV in chopper mode. It does not by itself remove an offset that keeps its sign in both phases (design review, C1), and before the precision work the core had two. With g at Vgs3 and n1 at Vgs6, about 0.1 V apart, the side whose drain sat on n1 was always the side that the input drove, so the drain-voltage error kept its sign (228 uV at tt). And the input chopper pumped its channel charge from inp to inn at every edge, 12 to 43 nA at 500 kHz out of inp, which through the 1 kohm source and the 0.8 kohm at fb moved the offset by about 1.9 uV a nA. The mean offset was then -121 to -350 uV over tt, ss_hot and ff_cold. The cascodes and the wider mirror take the first term under 1 uV, and the balanced input chopper takes the current to about a nA.
+Chopping removes the spread of the offset over mismatch. offset_sigma is 0.32 mV in continuous mode and chop_offset_sigma 2.36 uV in chopper mode. It does not by itself remove an offset that keeps its sign in both phases (design review, C1), and before the precision work the core had two. With g at Vgs3 and n1 at Vgs6, about 0.1 V apart, the side whose drain sat on n1 was always the side that the input drove, so the drain-voltage error kept its sign (228 uV at tt). And the input chopper pumped its channel charge from inp to inn at every edge, 12 to 43 nA at 500 kHz out of inp, which through the 1 kohm source and the 0.8 kohm at fb moved the offset by about 1.9 uV a nA. The mean offset was then -121 to -350 uV over tt, ss_hot and ff_cold. The cascodes and the wider mirror take the first term under 1 uV, and the balanced input chopper takes the current to about a nA.
 
 .. list-table::
    :header-rows: 1
@@ -582,24 +591,24 @@ Chopping removes the spread of the offset over mismatch. offset_sigma is 0.29 mV
      - continuous mode, mismatch off (uV)
      - continuous mode, sigma of 30 samples (uV)
    * - tt
-     - 9.8
-     - 1.07
+     - 10.2
+     - 2.04
      - -0.4
-     - 289
+     - 283
    * - ss_hot
-     - 15.5
-     - 0.88
+     - 16.1
+     - 1.89
      - 0.0
-     - 293
+     - 311
    * - ff_cold
-     - 0.3
-     - 1.25
+     - 0.4
+     - 2.36
      - -0.9
-     - 280
+     - 267
 
-The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI run, and the continuous columns are offset_sigma of the same run and the offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0``), all on the extracted core.
+The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI run at cd3632c, and the continuous columns are offset_sigma of the same run and the offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0`` at cd3632c), all on the extracted blocks. The sigma in chopper mode is about twice what it was with the core alone extracted and every finger simulated as its own device (1.07, 0.88 and 1.25 uV). The merged netlists draw the kit's width and length mismatch once for all of a device's fingers rather than once a finger (see doc/failures.rst), which may account for it, but we have not split that share from the other blocks coming in extracted.
 
-``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, on the extracted core (results/chop_precision.txt). The input current is positive into inp.
+``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners (results/chop_precision.txt). Its record was made before power-down, on the extracted core with the other blocks as schematics, and has not been rerun. The input current is positive into inp.
 
 .. list-table::
    :header-rows: 1
@@ -669,14 +678,14 @@ Each clock edge gives a spike at the input pin and at the output. The chip's inp
      - 27.6
      - 9.4
 
-They come from the chop_input_current bench at 500 kHz with the 1 kohm source and mismatch off, on the extracted core (results/chop_precision.txt), over its last period. The width is the time a node spends more than a tenth of its peak to peak away from its average, for each edge. The spikes are the same at 200 kHz and 1 MHz. Before the precision work they were 0.3 to 0.7 V at inp and 65 to 113 mV at the output.
+They come from the chop_input_current bench at 500 kHz with the 1 kohm source and mismatch off, on the extracted core (results/chop_precision.txt), over its last period, a record made before power-down with the other blocks as schematics. The width is the time a node spends more than a tenth of its peak to peak away from its average, for each edge. The spikes are the same at 200 kHz and 1 MHz. Before the precision work they were 0.3 to 0.7 V at inp and 65 to 113 mV at the output.
 
 What the cascodes cost and bought. They cost 1.9 deg of phase margin at ff_cold on the schematic (1.6 at the pair side and 0.24 at the mirror side), and the mirror widened to 220 um cost more. C_c went from 10.8 to 11.5 pF to pay for both, which leaves 58.3 deg at ff_cold on the extracted core and takes the bandwidth at ss_hot from 1.73 to 1.63 MHz. noise_100k rose from 9.08 to 9.25 nV/rtHz at ss_hot, most of it from the wider mirror, and the bias takes 25 uA more. In return the drain-voltage error is gone in both modes: the continuous-mode offset with mismatch off is under 1 uV in size at every corner, against -0.16 to -0.39 mV before, the open-loop gain is 106 dB at worst against 88 dB, and noise_1k fell from 38.3 to 36.5 nV/rtHz.
 
 Ripple
 ~~~~~~
 
-Each clock edge gives a glitch at the output, and the offset that chopping removes becomes a square wave at the chop frequency, about ten times the random offset. When CH2 swaps the drain nodes, the node that sat at g is joined to n1 and carries its charge there, and CH2's own channel charge lands on n1 and g. At gain 10 the output ripple over one period is 32.4 to 38.6 mV peak to peak at tt (chop_ripple, 10 mismatch samples), nearly all of it the glitches, which settle within about 20 ns of each edge. Before the cascodes it was 88 to 97 mV. The IP does not filter the ripple. The chip must filter it where the signal is digitised, with a sinc decimator that has a notch at the chop frequency or an anti-alias filter well under it, and the converter's input must accept the glitches' swing.
+Each clock edge gives a glitch at the output, and the offset that chopping removes becomes a square wave at the chop frequency, about ten times the random offset. When CH2 swaps the drain nodes, the node that sat at g is joined to n1 and carries its charge there, and CH2's own channel charge lands on n1 and g. At gain 10 the output ripple over one period is 35.0 to 51.8 mV peak to peak at tt (chop_ripple, 10 mismatch samples, CI run at cd3632c), nearly all of it the glitches, which settle within about 20 ns of each edge. With the core alone extracted it was 32.4 to 38.6 mV, and before the cascodes 88 to 97 mV. We have not traced the rise since the other blocks came in extracted. The IP does not filter the ripple. The chip must filter it where the signal is digitised, with a sinc decimator that has a notch at the chop frequency or an anti-alias filter well under it, and the converter's input must accept the glitches' swing.
 
 Noise
 ~~~~~
@@ -710,9 +719,9 @@ The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise 
      - 7.92 / 402
      - 7.92 / 34.5
 
-The figures come from ``make chop_noise`` on the extracted core, and the chopper-mode rows of the CI run read the same bench.
+The figures come from ``make chop_noise`` on the extracted core with the other blocks as schematics, made before power-down, and the chopper-mode rows of the CI run at cd3632c read the same bench on every block extracted, 8.79 nV/rtHz at ss_hot at both 10 Hz and 1 kHz, as here.
 
-Down to 0.1 Hz the chopper-mode estimate stays within 0.4 nV/rtHz of its 10 Hz level at every corner (9.0 nV/rtHz at ss_hot). Before the cascodes it rose to 84 nV/rtHz at ss_hot at 0.1 Hz, from the bias's flicker noise through vbp into the tail and M7. The cascoded stage no longer passes it on, and we have not traced which of the changes removed it.
+Down to 0.1 Hz the chopper-mode estimate stays within 0.4 nV/rtHz of its 10 Hz level at every corner (9.0 nV/rtHz at ss_hot). Before the cascodes it rose to 84 nV/rtHz at ss_hot at 0.1 Hz, from the bias's flicker noise through vbp into the tail and M7. We traced the change in the chop_noise run's split by device, in phase 1 at ss_hot on the schematic. At 5b453b7, before the cascodes, the devices outside the choppers gave 67.4 nV/rtHz from the bias's PMOS diode, 38.4 from its PMOS mirror, 25.1 from M5, 11.0 from the bias's NMOS diode, 9.5 from M6 and 9.1 from M7. With the cascodes (the operating-point run of ``make operating_points``) the same devices give 0.91, 0.52, 1.38, under 0.5, 0.70 and 0.67 nV/rtHz. The cascodes raised the first stage's output resistance, and with it both its gain (the worst open-loop gain went from 87.4 to 106.4 dB) and its rejection of the tail's current. Every source outside the pair reaches the input divided by one or the other, so the cascodes removed the rise, and they add none of their own, since they sit inside the choppers.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -725,13 +734,130 @@ Supply current
      - Current (mA)
      - Source
    * - continuous
-     - 1.381
-     - supply_current, CI run
+     - 1.380
+     - supply_current, CI run at cd3632c
    * - chopper, 500 kHz
-     - 1.384
-     - chop_supply_current, CI run
+     - 1.386
+     - chop_supply_current, CI run at cd3632c
 
 The clock generator draws about 2 uA at 500 kHz, and the switches' and dummies' gate charge and CH1's inverters about 1 uA more.
+
+Power-down
+----------
+
+The pin en switches the amplifier off when it is low. An inverter in furrow_bias makes pd from it, high in power-down, for the other blocks. Every stage's current is then off, the output is left to the feedback network, which holds it near ref, and the clock generator holds phase 1 whatever clk and chop do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - en
+     - input
+     - high for on, low for power-down, 3.3 V CMOS levels from the chip. The benches drive it through 1 kohm with 2 ns edges, and the start-up deck ramps it with the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Node or device
+     - en high (on)
+     - en low (power-down)
+   * - vbp
+     - bias loop
+     - pulled to vdd by a 4 um PMOS with its gate on en, so that M5, M7, the bias mirror and the cascode branch are off
+   * - vn
+     - bias loop
+     - pulled to vss by a 4 um NMOS on pd
+   * - start-up
+     - injects until the loop carries about 1 uA
+     - held off. The pull-up's gate is on pd, and the node start is pulled to vss by an NMOS on pd, so that no injection fights the vbp pull-up
+   * - vcn
+     - cascode branch
+     - pulled to vss by a 4 um NMOS on pd, since the branch's NMOS diode alone would leave it floating (see doc/failures.rst)
+   * - vcp
+     - cascode branch
+     - falls to vss through the rppd string, with no current
+   * - n1
+     - first stage output
+     - clamped to vss by a 2 um NMOS on pd in furrow_stage2, so that M6 stays off
+   * - out
+     - amplifier
+     - high impedance between the off M6 and M7, held near ref by the feedback network
+   * - p1, p2
+     - as chop and clk
+     - p1 high and p2 low, with break-before-make kept across the pd edges
+
+The shutdown bench starts from the running amplifier with the input at 1.0 V, takes en low at 1 us and averages the currents over the last two clock periods of a 20 us transient, in continuous mode with the clock stopped and in chopper mode with the 500 kHz clock running. The figures below come from the CI run at cd3632c, on every block extracted (rows shutdown_current and shutdown_pin_current). A positive pin current flows into the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - vdd current, continuous / chopper (nA)
+     - into inp (nA)
+     - into ref (nA)
+   * - tt
+     - 0.591 / 0.615
+     - 6.55
+     - 6.3
+   * - ss_cold
+     - 0.416 / 0.494
+     - 4.70
+     - 4.6
+   * - ss_hot
+     - 35.1 / 35.0
+     - 7.22
+     - -15.9
+   * - ff_cold
+     - 0.62 / 0.734
+     - 4.77
+     - 4.5
+   * - ff_hot
+     - 113.9 / 114.0
+     - 4.59
+     - -62.3
+
+At the hot corners the supply current is leakage, and it follows the widest off devices on vdd, M7 (2.88 mm) and M5 (0.86 mm), as the plan's 0.12 uA at ff_hot foresaw. Most of M7's leakage leaves through the feedback network into ref, which is why ref's current is negative there. At tt and the cold corners the few nA into inp and ref are not leakage but the tail of the discharge after en falls, and they are still falling when the window closes. In a hand run of the shutdown deck at tt the current into inp read 44 nA averaged over 3 to 4 us, 15 nA over 8 to 9 us and 6.0 nA over 19 to 20 us. Chopper mode moves the supply current by under 0.15 nA, since the clock generator holds its phases against the running clock. ``make mode_changes`` runs the amplifier through power-down at the five corners in chopper mode: en low for 20 ns, 1 us and 10 us, chop toggled while en is low, and en rising after a supply ramp with en held low. Every case ends with the amplifier working, with its output error at most 0.0027 % of the 2.2 V span 12 us after en last rose, and the phases never overlap. The higher of their lower levels stays at or under 0.106 V, against the 1.0 V at which a chopper switch starts to conduct, and it is highest while the supply ramps in the last case (results/mode_changes.txt).
+
+Wake-up
+~~~~~~~
+
+.. figure:: wakeup.png
+
+   Output and supply currents as en rises after 10 us of power-down, with the ideal output at 2.0 V, at tt on every block extracted (startup bench, wake = 1). The currents are drawn in continuous mode.
+
+Waking is the supply start-up with the supply already there. pd releases vbp, vn and start, the start-up injects, and the loop settles as after a supply ramp. The output then moves from ref, where the feedback network held it, to its final value, and at tt it overshoots by about 0.2 V for about 0.1 us as the second stage's current arrives. The startup bench with wake = 1 holds the supply up, takes en low at 1 us and up again at 11 us, and counts from en crossing half the supply until every stage's current and the output stay within 1 % of their final values, averaged over a clock period in chopper mode (row wakeup).
+
+The figures come from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - continuous (us)
+     - chopper, 500 kHz (us)
+   * - tt
+     - 0.84
+     - 1.51
+   * - ss_cold
+     - 0.92
+     - 1.58
+   * - ss_hot
+     - 0.96
+     - 1.52
+   * - ff_cold
+     - 0.70
+     - 1.39
+   * - ff_hot
+     - 0.93
+     - 1.58
+
+In chopper mode the currents and the output are judged averaged over a clock period, as at a supply ramp, and the wake-up stays within 1.6 us at every corner, against the 5 us of the row.
 
 Verilog-A model
 ---------------
@@ -794,11 +920,13 @@ The model's bandwidth is 2.3 to 3.2 % under the transistors' at every corner, wi
 Long records
 ~~~~~~~~~~~~
 
-``make model_records`` runs the model bench at the five corners and then the long records on the filled models (model/records.py). The records below were made on the core before the cascodes and the balanced input chopper, and were not rerun. The results are in results/model_noise.txt and results/model_distortion.txt. Each record also runs on the transistors, so that the model's share is plain. The transistor distortion run takes several minutes, so it is made at tt alone.
+``make model_records`` runs the model bench at the five corners and then the long records on the filled models (model/records.py). The records below were made on the cascoded core with every block extracted, at f554e19, and the results are in results/model_noise.txt, results/model_distortion.txt and results/zero_tracking.txt. Each record also runs on the transistors, so that the model's share is plain. The transistor distortion run takes several minutes, so it is made at tt alone.
 
-The noise spectrum runs from 0.1 Hz to 10 MHz. Integrated over 0.1 Hz to 1 MHz, the input-referred noise of the model is 7.78 uV rms at tt and 9.93 uV rms at ss_hot, against 7.80 and 9.98 uV rms on the transistors. These records are continuous mode. The model reads 6 % low at 0.1 Hz, where the transistors' flicker noise is a little steeper than the fitted exponent, and up to 8 % low at 10 MHz, where the second stage's noise shows on the transistors and not in the model.
+The noise spectrum runs from 0.1 Hz to 10 MHz. Integrated over 0.1 Hz to 1 MHz, the input-referred noise of the model is 7.85 uV rms at tt and 10.05 uV rms at ss_hot, against 7.87 and 10.09 uV rms on the transistors. These records are continuous mode. The model reads 6 % low at 0.1 Hz, where the transistors' flicker noise is a little steeper than the fitted exponent, and up to 8 % low at 10 MHz, where the second stage's noise shows on the transistors and not in the model.
 
-A 1 kHz sine that takes the output from 0.4 V to 2.6 V gives a THD of 0.0006 % (-105 dB) on the model at tt, and 0.0005 to 0.0008 % over the five corners. On the transistors at tt it is 0.0013 % (-98 dB), with a third harmonic 4.5 times the model's. The model's only nonlinear parts are its current limits and output clamps, which stay far from their limits at this level, and the feedback network, which is the kit's rppd in both runs. It leaves out the change of gm and output resistance with the output level, which the transistors add, so its distortion is a lower bound and the transistor figure at tt is the one to quote.
+A 1 kHz sine that takes the output from 0.4 V to 2.6 V gives a THD of 0.00005 % (-126 dB) on the model at tt, and 0.00004 to 0.00006 % over the five corners. On the transistors at tt it is 0.0002 % (-114 dB), with a third harmonic 4.7 times the model's. Before the cascodes the transistors gave 0.0013 %, and the 19 dB more loop gain that the cascodes brought accounts for most of the fall. The model's only nonlinear parts are its current limits and output clamps, which stay far from their limits at this level, and the feedback network, which is the kit's rppd in both runs. It leaves out the change of gm and output resistance with the output level, which the transistors add, so its distortion is a lower bound and the transistor figure at tt is the one to quote.
+
+gm6 R_z stays within 4.99 to 5.49 over the five corners (results/zero_tracking.txt), so the zero stays in the left half plane, between 21 and 32 MHz.
 
 Layout
 ------
@@ -807,9 +935,29 @@ Layout
 
    furrow_core as drawn by layout/furrow_core.py, 449 um by 206 um.
 
+Each block is drawn by its own short KLayout script in layout/, which places the kit's PCells and joins them with straight wires. ``make`` builds them into build/gds/, and ``make layout_picture`` draws the pictures here. Every bench simulates each block as Magic extracts it, capacitance only, with the parallel fingers of each device merged into one finger repeated by m (scripts/merge_fingers.py). Every capacitor stays, and signoff checks the merged netlist against the schematic and against Magic's capacitance. On the same benches it reads within 0.04 deg of phase margin and 0.02 % of bandwidth of the netlist with every finger apart, in a twelfth of the time (doc/failures.rst).
+
 From left to right the core holds the input spines, stage 1, the spines of the cascodes' sources, of vcp and vcn and of n1 and the bias with R_z beneath them, then stage 2, the output spine and C_c. Stage 1 holds, from the bottom up, CH1's gate-side dummies, CH1, its input-side dummies, the output chopper, the mirror and its cascodes, the pair's cascodes and the pair in the pair's own n-well, and the tail. CH1's inverters stand in columns to the right of the choppers, NMOS below and PMOS in an n-well on vdd1, drawn alike for the two phases. The pair is drawn as 8 units a side in common centroid, in four rows with a dummy at each row end, the mirror as 4 units a side in the order ABBAABBA with a dummy at each end, and each cascode as 2 units a side, ABBA, with end dummies. The phase lines p1 and p2 and CH1's own gate lines run on spines to the right of the choppers, so that they cross no input, g or n1 wire, and vcn and vcp run down the far side of stage 1, away from them. ``signoff run signoff/furrow_core.toml`` finds no DRC error and an LVS match, and holds the phase margin after extraction in continuous mode (see the README for the figures of the CI run). The kit's extraction rules count poly capacitance over every gate as well, so the extracted figures are slightly pessimistic. No antenna check is run.
+
+.. figure:: furrow_bias_layout.png
+
+   furrow_bias as drawn by layout/furrow_bias.py, 137.6 um by 93.1 um.
+
+The bias's K = 4 pair is drawn as 80 equal fingers of 5 um at L = 4 um, in 40 units of two, in eight rows of five with a shorted dummy at each row end. Each row holds one unit of the diode and four of the wide device, with the diode's unit in the second place and the fourth in turn, so that the array is the same turned half a turn and a gradient in either direction reaches both devices alike. The three PMOS devices, the diode, the mirror and the cascode source, are twelve units of two 9 um fingers interdigitated ABCCBAABCCBA in one row above the pair, with a dummy at each end, in the same orientation as M5 and M7 in the core, whose currents they set. R_bias is one rppd body. The start-up, the power-down switches and the cascode branch stand beside the array, away from its centre. ``signoff run signoff/furrow_bias.toml`` finds no DRC error and an LVS match, and holds the startup row on the drawn bias.
+
+.. figure:: furrow_feedback_layout.png
+
+   furrow_feedback as drawn by layout/furrow_feedback.py, 134.5 um by 41.8 um.
+
+The feedback network is ten equal rppd units of 10 um by 33 um in one row, each 0.865 kohm at tt, with a grounded dummy at each end so that every unit sees the same neighbours. R_g is in the middle and R_f's nine units stand on both sides of it, so that a gradient along the row moves R_f and R_g alike and the ratio holds. fb is one short bridge at the top edge, between R_f's last unit and R_g, far from out. ``signoff run signoff/furrow_feedback.toml`` finds no DRC error and an LVS match, and holds the network's total after extraction.
+
+.. figure:: furrow_clockgen_layout.png
+
+   furrow_clockgen as drawn by layout/furrow_clockgen.py, 69.3 um by 60.6 um.
+
+The clock generator holds its gates in one row of PMOS over one row of NMOS, with phase 1 on the left and phase 2 as its mirror image. Its two delay resistors lie side by side above the gates and its two delay cmim side by side above them, so that the two gaps track, and all of it sits in a ptap guard ring on vss that keeps the clock's edges out of the substrate around it. ``signoff run signoff/furrow_clockgen.toml`` finds no DRC error and an LVS match, and holds clock_gap on the drawn block.
 
 What is open
 ------------
 
-The bias, the clock generator and the feedback network are not drawn, so their wiring parasitics are estimated as wire loads on vbp, the feedback tap and the phase lines. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches 9.6 nA at ss_hot. The mean offset exceeds 20 uV at 1 MHz at three corners. The clock generator's mismatch and chopper-mode noise from a periodic noise analysis were not simulated. The planted fault mirror_diode_kept is not caught, since phase 2 keeps its margin with M3 left as a diode (see the README's planted faults). Everything still open is listed in signoff/pending, which CI prints.
+The macro is not drawn yet. furrow_amp is a netlist that joins the four drawn blocks, with estimated wire loads between them, and it has no GDS, pins, supply straps or LEF, so its integration and the layers over it (design review, D1) are still to come. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reached 9.6 nA at ss_hot. The mean offset exceeded 20 uV at 1 MHz at three corners. The records of ``make crossings``, ``make supply_corners``, ``make ramp_sweep``, ``make chop_noise``, ``make chop_precision`` and ``make continuous_clock`` were made before power-down, with the bias, the clock generator and the feedback network as schematics, and have not been rerun on the drawn blocks. The clock generator's mismatch and the chopper-mode noise from a periodic noise analysis were not simulated. signoff/pending, which CI prints, lists what the specification and its plan still ask for, which today is the macro.

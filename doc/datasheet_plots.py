@@ -23,19 +23,19 @@ class PlotError(Exception):
     pass
 
 
-def simulate(bench, corner, raw, names, at=()):
-    """Run one bench at one corner and return the named vectors of the raw file it wrote."""
+def run(bench, corner, at=()):
+    """Run one bench at one corner and return the folder of its runs."""
     # No plot uses mismatch, so --samples 0 leaves out the sample runs.
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
-    folder = corner
     for setting in at:
         command += ["--at", setting]
-        folder += "_" + setting.replace("=", "_")
     if subprocess.run(command, cwd=ROOT).returncode != 0:
         raise PlotError(f"signoff sim {bench} at {corner} failed")
+    return ROOT / "build/signoff" / f"furrow_amp.sim.{bench}" / "spec" / bench
 
-    # Each signoff sim empties its folder first, so the file is read before the next run.
-    path = ROOT / "build/signoff" / f"furrow_amp.sim.{bench}" / "spec" / bench / folder / raw
+
+def read(path, names):
+    """The named vectors of a raw file, each finite and longer than one point."""
     vectors = read_raw(path)
     curves = {}
     for name in names:
@@ -44,6 +44,13 @@ def simulate(bench, corner, raw, names, at=()):
             raise PlotError(f"{path}: no usable {name} vector")
         curves[name] = values
     return curves
+
+
+def simulate(bench, corner, raw, names, at=()):
+    """Run one bench at one corner and return the named vectors of the raw file it wrote."""
+    folder = corner + "".join("_" + setting.replace("=", "_") for setting in at)
+    # Each signoff sim empties its folder first, so the file is read before the next run.
+    return read(run(bench, corner, at) / folder / raw, names)
 
 
 def save(figure, axes, name):
@@ -146,8 +153,10 @@ def wakeup():
     figure, (output_axes, current_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     currents = [("i(vbias)", "bias"), ("i(vstage1)", "stage 1"), ("i(vstage2)", "stage 2")]
     names = ["time", "v(out)"] + [name for name, _ in currents]
+    # The startup bench runs its wake-up cases beside the ramps, in folders named by their settings.
+    runs = run("startup", "tt")
     for chop, label in [(0, "continuous"), (1, "chopper, 500 kHz")]:
-        curves = simulate("startup", "tt", "startup.raw", names, at=[f"chop={chop}", "wake=1"])
+        curves = read(runs / f"tt_chop_{chop}_wake_1" / "startup.raw", names)
         time_us = curves["time"] * 1e6 - 11
         output_axes.plot(time_us, curves["v(out)"], label=label)
         if chop == 0:

@@ -250,4 +250,14 @@ mirror_diode_kept leaves M3 a diode in phase 2, which cuts the first stage's gai
 CI over its time with every block extracted
 -------------------------------------------
 
-The first whole CI run with all four blocks extracted (b8587b4) spent 1350 s on the spec check of furrow_amp alone, against 693 s when only the core was extracted, and its faults were still running after 30 minutes, so it would have passed its 25 minutes by far. Magic extracts every finger as a device of its own, 1,092 in all against 95 in the schematics, and the run time follows the devices. closed_loop took 12.9 s at tt, against 0.7 s on the schematics. ``make`` now merges the parallel fingers of each extracted netlist into one device repeated by m, with the fingers' mean areas (scripts/merge_fingers.py), and every configuration simulates that netlist through signoff's extracted key, which checks it against the schematic and against Magic's capacitance. closed_loop then takes 1.1 s and reads the same gain error and a bandwidth 0.02 % lower, and unity_loop at ff_cold and vcm = 1.2 V reads 58.34 deg against 58.38 deg (hand runs on the netlists of f554e19). Our first merge drew one device of ng fingers instead, and it read that phase margin 0.8 deg higher, because PSP then takes the diffusions as shared between fingers and counts fewer gate edges, so we repeat one finger with m. The kit's mismatch model draws one sample for the merged device, where Magic's netlist drew one a finger. Its threshold and mobility terms scale with m, w and l, so they spread the same either way, but its width and length terms are drawn once for all of a device's fingers.
+The first whole CI run with all four blocks extracted (b8587b4) spent 1350 s on the spec check of furrow_amp alone, against 693 s when only the core was extracted, and its faults were still running after 30 minutes, so it would have passed its 25 minutes by far. Magic extracts every finger as a device of its own, 1,092 MOS fingers in all that make 95 devices once parallel fingers are merged, and the run time follows the devices. closed_loop took 12.9 s at tt, against 0.7 s on the schematics. ``make`` now merges the parallel fingers of each extracted netlist into one device repeated by m, with the fingers' mean areas (scripts/merge_fingers.py), and every configuration simulates that netlist through signoff's extracted key, which checks it against the schematic and against Magic's capacitance. closed_loop then takes 1.1 s and reads the same gain error and a bandwidth 0.02 % lower, and unity_loop at ff_cold and vcm = 1.2 V reads 58.34 deg against 58.38 deg (hand runs on the netlists of f554e19). Our first merge drew one device of ng fingers instead, and it read that phase margin 0.8 deg higher, because PSP then takes the diffusions as shared between fingers and counts fewer gate edges, so we repeat one finger with m. The kit's mismatch model draws one sample for the merged device, where Magic's netlist drew one a finger. Its threshold and mobility terms scale with m, w and l, so they spread the same either way, but its width and length terms are drawn once for all of a device's fingers.
+
+Start-up's reference operating point without noopiter
+-----------------------------------------------------
+
+With the merged netlists, ``signoff run signoff/furrow_bias.toml`` failed its startup row at tt and ss_cold with 20 us, the mark of a bias that never starts (a8bd79f). The bias had started within 2 us, but the reference operating point at full supply, to which the deck compares the final currents, had converged by direct Newton iteration to a point with vbp at -0.12 V, pd at -0.22 V and 98 nA in the bias. That configuration, like those of the core, the clock generator and the feedback network, had no noopiter, and furrow_amp's, which has it, found the running state at every corner. Every configuration now searches with noopiter.
+
+Start-up ramp's operating point at 0 V
+--------------------------------------
+
+The same run noted that the start-up ramp's operating point at ff_cold, taken with the supply at 0 V and the input and ref at 1.0 V, converged only through ngspice's transient fallback. With the supply at 0 V the output's PMOS drain junction conducts from ref through the feedback network into the unpowered well, and gmin and source stepping both failed there. A ramp now starts from a chip with every node discharged (``tran ... uic``), which is also what a chip sees at power-up, and the wake-up, which starts from the running state, keeps its operating point. The settle time at ff_cold moved from 1.3379 to 1.3377 us, and at tt from 1.44 to 1.39 us, since the output no longer starts from the 0.38 V that the network held it at.
