@@ -309,7 +309,7 @@ With rppd, gm6 R_z stays within 4.99 to 5.49 (about 5 % either side of tt). A fi
 Supply current
 --------------
 
-The supply_current row binds at tt alone, where the specification sets 1.5 mA. The constant-gm bias holds gm nearly constant, so its current rises where the mobility falls (hot) and where the resistors are low (bcs). The fast and hot corners therefore draw more than the limit. In chopper mode each figure rises by 3 to 4 uA, the clock generator's current, the switches' and dummies' gate charge and CH1's inverters at 500 kHz. The five corners come from ``make supply_corners`` (results/supply_corners.txt) and the crossed corners from ``make crossings`` (results/crossings.txt). Both records were made before power-down, on the extracted core with the other blocks as schematics, and have not been rerun. At tt the CI run at cd3632c, with every block extracted, reads 1.380 mA.
+The supply_current row binds at tt alone, where the specification sets 1.5 mA. The constant-gm bias holds gm nearly constant, so its current rises where the mobility falls (hot) and where the resistors are low (bcs). The fast and hot corners therefore draw more than the limit. In chopper mode each figure rises by 4.7 to 5.9 uA, the clock generator's current, the switches' and dummies' gate charge and CH1's inverters at 500 kHz. The five corners come from ``make supply_corners`` (results/supply_corners.txt) and the crossed corners from ``make crossings`` (results/crossings.txt), both on every block extracted at dd08c1b.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +324,7 @@ The supply_current row binds at tt alone, where the specification sets 1.5 mA. T
      - tt, typical
      - 3.3
      - 27
-     - 1.381
+     - 1.380
    * - ss_cold
      - ss, wcs
      - 3.0
@@ -339,7 +339,7 @@ The supply_current row binds at tt alone, where the specification sets 1.5 mA. T
      - ff, bcs
      - 3.6
      - -40
-     - 1.420
+     - 1.419
    * - ff_hot
      - ff, bcs
      - 3.0
@@ -374,7 +374,7 @@ The supply_current row binds at tt alone, where the specification sets 1.5 mA. T
      - ff, bcs
      - 3.6
      - 125
-     - 1.993
+     - 1.992
 
 Noise
 -----
@@ -468,7 +468,7 @@ Pins and clock
      - 2.2 uA at tt
      - clockgen bench, schematic
 
-The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running, and the output moves by at most 0.0004 uV at every corner (results/continuous_clock.txt, on the extracted core with the other blocks as schematics, before power-down).
+The gap level of 1.0 V lies under the gate voltage at which a CH1 switch with its source at 0.6 V starts to conduct at ff_hot (1.07 V), so that inp is never joined to inn and g never to n1. CH1's own gate lines follow p1 and p2 through its inverters, and the gap at CH1's switches is 3.18 to 5.98 ns over the corners (a hand run on the schematic). With chop low, p1 is held high and p2 low whether the clock runs or not. ``make continuous_clock`` runs the amplifier in continuous mode with the clock stopped and then running, and the output moves by at most 0.73 uV at ss_hot, 0.07 uV at the input, and by under 0.00004 uV averaged over eight periods (results/continuous_clock.txt, every block extracted). With the core alone extracted it moved by at most 0.0004 uV, so the drawn blocks let a little of the running clock through, and we have not traced the path.
 
 Figures in chopper mode
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -608,7 +608,7 @@ Chopping removes the spread of the offset over mismatch. offset_sigma is 0.32 mV
 
 The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI run at cd3632c, and the continuous columns are offset_sigma of the same run and the offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0`` at cd3632c), all on the extracted blocks. The sigma in chopper mode is about twice what it was with the core alone extracted and every finger simulated as its own device (1.07, 0.88 and 1.25 uV). The merged netlists draw the kit's width and length mismatch once for all of a device's fingers rather than once a finger (see doc/failures.rst), which may account for it, but we have not split that share from the other blocks coming in extracted.
 
-``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners (results/chop_precision.txt). Its record was made before power-down, on the extracted core with the other blocks as schematics, and has not been rerun. The input current is positive into inp.
+``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners (results/chop_precision.txt). Its record was made at dd08c1b on every block extracted. The input current is positive into inp.
 
 .. list-table::
    :header-rows: 1
@@ -619,27 +619,27 @@ The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI ru
      - input current at 200 kHz / 500 kHz / 1 MHz (nA)
      - input current with 10 pF on inp, 500 kHz (nA)
    * - tt
-     - 3.7 / 9.9 / 20.2
-     - -0.25 / -0.64 / -1.28
-     - -2.4
+     - 4.0 / 10.5 / 21.4
+     - -0.26 / -0.64 / -1.29
+     - -4.3
    * - ss_cold
-     - 4.3 / 11.8 / 24.2
-     - -0.06 / -0.15 / -0.31
-     - -7.5
+     - 4.6 / 12.4 / 25.4
+     - -0.26 / -0.65 / -1.32
+     - -9.2
    * - ss_hot
-     - 6.3 / 15.6 / 31.3
-     - +0.12 / +0.27 / +0.49
-     - -9.6
+     - 6.6 / 16.5 / 32.9
+     - -0.13 / -0.36 / -0.74
+     - -11.2
    * - ff_cold
-     - -0.4 / 0.4 / 1.6
-     - -0.53 / -1.32 / -2.65
-     - +1.3
+     - -0.2 / 0.8 / 2.6
+     - -0.28 / -0.70 / -1.40
+     - -0.5
    * - ff_hot
-     - 2.5 / 7.3 / 15.2
-     - +0.41 / +1.00 / +1.94
-     - -8.1
+     - 2.9 / 8.2 / 16.9
+     - +0.35 / +0.83 / +1.64
+     - -10.0
 
-Both figures scale with the clock, so what is left is charge moved at each edge. The input current accounts for under 3 uV of the offset at 500 kHz. The rest, up to 15 uV at ss_hot, scales with the clock too, and we think it is mostly the charge that CH2 and the drain nodes carry at each edge (design review, P3). The mean offset at 1 MHz therefore exceeds 20 uV at three corners. At 500 kHz the mean stays within the 20 uV that we hold. The balance of the input chopper is set by the timing of the dummies' edge against the switches', not by the impedances on each side, so it holds for the 1 kohm source that the rows use but not for every source. With 10 pF on inp beside the 1 kohm the current reads -9.6 to +1.3 nA over the corners, about 18 uV of offset at worst. Holding the balance for any source is open work (doc/failures.rst).
+Both figures scale with the clock, so what is left is charge moved at each edge. The input current accounts for under 2 uV of the offset at 500 kHz. The rest, up to 16 uV at ss_hot, scales with the clock too, and we think it is mostly the charge that CH2 and the drain nodes carry at each edge (design review, P3). The mean offset at 1 MHz therefore exceeds 20 uV at three corners. At 500 kHz the mean stays within the 20 uV that we hold. The balance of the input chopper is set by the timing of the dummies' edge against the switches', not by the impedances on each side, so it holds for the 1 kohm source that the rows use but not for every source. With 10 pF on inp beside the 1 kohm the current reads -11.2 to -0.5 nA over the corners, about 21 uV of offset at worst. Holding the balance for any source is open work (doc/failures.rst).
 
 Each clock edge gives a spike at the input pin and at the output. The chip's input and its filter must take them.
 
@@ -653,32 +653,32 @@ Each clock edge gives a spike at the input pin and at the output. The chip's inp
      - out, peak to peak (mV)
      - out, width at each edge (ns)
    * - tt
-     - 324
+     - 328
      - 1.3
-     - 32.7
-     - 11.7
+     - 33.5
+     - 9.2
    * - ss_cold
-     - 270
-     - 1.4
-     - 25.3
-     - 15.4
+     - 272
+     - 1.5
+     - 25.9
+     - 12.9
    * - ss_hot
-     - 239
-     - 1.7
-     - 25.2
-     - 17.2
+     - 241
+     - 1.8
+     - 25.8
+     - 15.7
    * - ff_cold
-     - 397
+     - 404
      - 1.1
-     - 40.7
-     - 8.2
+     - 41.4
+     - 7.8
    * - ff_hot
-     - 288
+     - 291
      - 1.4
-     - 27.6
+     - 28.2
      - 9.4
 
-They come from the chop_input_current bench at 500 kHz with the 1 kohm source and mismatch off, on the extracted core (results/chop_precision.txt), over its last period, a record made before power-down with the other blocks as schematics. The width is the time a node spends more than a tenth of its peak to peak away from its average, for each edge. The spikes are the same at 200 kHz and 1 MHz. Before the precision work they were 0.3 to 0.7 V at inp and 65 to 113 mV at the output.
+They come from the chop_input_current bench at 500 kHz with the 1 kohm source and mismatch off, on every block extracted (results/chop_precision.txt), over its last period. The width is the time a node spends more than a tenth of its peak to peak away from its average, for each edge. The spikes are the same at 200 kHz and 1 MHz. Before the precision work they were 0.3 to 0.7 V at inp and 65 to 113 mV at the output.
 
 What the cascodes cost and bought. They cost 1.9 deg of phase margin at ff_cold on the schematic (1.6 at the pair side and 0.24 at the mirror side), and the mirror widened to 220 um cost more. C_c went from 10.8 to 11.5 pF to pay for both, which leaves 58.3 deg at ff_cold on the extracted core and takes the bandwidth at ss_hot from 1.73 to 1.63 MHz. noise_100k rose from 9.08 to 9.25 nV/rtHz at ss_hot, most of it from the wider mirror, and the bias takes 25 uA more. In return the drain-voltage error is gone in both modes: the continuous-mode offset with mismatch off is under 1 uV in size at every corner, against -0.16 to -0.39 mV before, the open-loop gain is 106 dB at worst against 88 dB, and noise_1k fell from 38.3 to 36.5 nV/rtHz.
 
@@ -719,7 +719,7 @@ The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise 
      - 7.92 / 402
      - 7.92 / 34.5
 
-The figures come from ``make chop_noise`` on the extracted core with the other blocks as schematics, made before power-down, and the chopper-mode rows of the CI run at cd3632c read the same bench on every block extracted, 8.79 nV/rtHz at ss_hot at both 10 Hz and 1 kHz, as here.
+The figures come from ``make chop_noise`` at dd08c1b on every block extracted, and the chopper-mode rows of the CI run at cd3632c read the same bench, 8.79 nV/rtHz at ss_hot at both 10 Hz and 1 kHz, as here.
 
 Down to 0.1 Hz the chopper-mode estimate stays within 0.4 nV/rtHz of its 10 Hz level at every corner (9.0 nV/rtHz at ss_hot). Before the cascodes it rose to 84 nV/rtHz at ss_hot at 0.1 Hz, from the bias's flicker noise through vbp into the tail and M7. We traced the change in the chop_noise run's split by device, in phase 1 at ss_hot on the schematic. At 5b453b7, before the cascodes, the devices outside the choppers gave 67.4 nV/rtHz from the bias's PMOS diode, 38.4 from its PMOS mirror, 25.1 from M5, 11.0 from the bias's NMOS diode, 9.5 from M6 and 9.1 from M7. With the cascodes (the operating-point run of ``make operating_points``) the same devices give 0.91, 0.52, 1.38, under 0.5, 0.70 and 0.67 nV/rtHz. The cascodes raised the first stage's output resistance, and with it both its gain (the worst open-loop gain went from 87.4 to 106.4 dB) and its rejection of the tail's current. Every source outside the pair reaches the input divided by one or the other, so the cascodes removed the rise, and they add none of their own, since they sit inside the choppers.
 
@@ -740,7 +740,7 @@ Supply current
      - 1.386
      - chop_supply_current, CI run at cd3632c
 
-The clock generator draws about 2 uA at 500 kHz, and the switches' and dummies' gate charge and CH1's inverters about 1 uA more.
+Chopper mode adds 5.4 uA at tt. The clock generator drew about 2 uA at 500 kHz on its schematic with the first delay, and the switches' and dummies' gate charge and CH1's inverters take the rest.
 
 Power-down
 ----------
@@ -960,4 +960,4 @@ The clock generator holds its gates in one row of PMOS over one row of NMOS, wit
 What is open
 ------------
 
-The macro is not drawn yet. furrow_amp is a netlist that joins the four drawn blocks, with estimated wire loads between them, and it has no GDS, pins, supply straps or LEF, so its integration and the layers over it (design review, D1) are still to come. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reached 9.6 nA at ss_hot. The mean offset exceeded 20 uV at 1 MHz at three corners. The records of ``make crossings``, ``make supply_corners``, ``make ramp_sweep``, ``make chop_noise``, ``make chop_precision`` and ``make continuous_clock`` were made before power-down, with the bias, the clock generator and the feedback network as schematics, and have not been rerun on the drawn blocks. The clock generator's mismatch and the chopper-mode noise from a periodic noise analysis were not simulated. signoff/pending, which CI prints, lists what the specification and its plan still ask for, which today is the macro.
+The macro is not drawn yet. furrow_amp is a netlist that joins the four drawn blocks, with estimated wire loads between them, and it has no GDS, pins, supply straps or LEF, so its integration and the layers over it (design review, D1) are still to come. The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches 11.2 nA at ss_hot. The mean offset exceeds 20 uV at 1 MHz at three corners. The noise breakdown by device runs on the schematics, so that the devices keep their names. The clock generator's mismatch and the chopper-mode noise from a periodic noise analysis were not simulated. signoff/pending, which CI prints, lists what the specification and its plan still ask for, which today is the macro.

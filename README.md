@@ -178,16 +178,16 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 
 ## Sweeps outside CI
 
-These make targets run sweeps and records that are too long or too wide for CI, and their results are committed in results/ with the target that made them. The records of `make mode_changes`, `make operating_points` and `make model_records` were made with every block extracted from its layout. The others were made before power-down and have not been rerun on the drawn blocks, so their figures are of that circuit, the extracted core with the bias, the clock generator and the feedback network as schematics (the noise breakdown on the schematic throughout).
+These make targets run sweeps and records that are too long or too wide for CI, and their results are committed in results/ with the target that made them. Every record was made with every block extracted from its layout, the model records at f554e19 with each finger apart and the others at dd08c1b with the fingers merged, except the noise breakdown, which runs on the schematics so that the devices keep their names.
 
 | Target | What it runs | Result |
 | --- | --- | --- |
-| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch and chop_noise at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode rows of those benches beside the continuous ones, on the extracted core | Every binding row and every chopper-mode row holds. noise_1k is 37.1 nV/rtHz at ss_bcs_hot, phase_margin 59.0 deg and chop_phase_margin 58.9 deg at ss_bcs_cold, chop_noise_1k 8.63 nV/rtHz at ff_wcs_hot, and chop_startup 2.33 us at ss_bcs_hot |
-| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on the extracted core | The bias starts in every case. The currents settle within 1.0 us of the start of a 0.1 us ramp, 0.08 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
-| `make supply_corners` | supply in both modes at the five corners, on the extracted core, since the supply rows bind at tt alone | 1.05 mA at ss_cold to 1.94 mA at ff_hot, 1.38 mA at tt, and 3 to 4 uA more in chopper mode |
-| `make chop_noise` | the chop_noise bench at the five corners, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | 6.85 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 96 nV/rtHz in continuous mode, and within 0.4 nV/rtHz of the 10 Hz level down to 0.1 Hz at every corner |
-| `make chop_precision` | chop_offset and chop_input_current with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, and the input current with 10 pF on inp, on the extracted core (sweeps/chop_precision.toml, results/chop_precision.txt) | Mean offset -0.4 to 6.3 uV at 200 kHz, 0.4 to 15.6 uV at 500 kHz and 1.6 to 31.3 uV at 1 MHz. Input current within 0.53, 1.32 and 2.65 nA. With 10 pF on inp, -9.6 to +1.3 nA at 500 kHz |
-| `make continuous_clock` | continuous mode with the clock stopped and then running at 500 kHz, at the five corners, on the extracted core | The output moves by at most 0.0004 uV once the clock runs, at every corner |
+| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch, chop_noise, shutdown and static_gain at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode and power-down rows of those benches beside the continuous ones, on every block extracted | Every binding row, every chopper-mode row and every power-down row holds. noise_1k is 37.1 nV/rtHz at ss_bcs_hot, phase_margin 58.9 deg and chop_phase_margin 58.8 deg at ss_bcs_cold, chop_noise_1k 8.63 nV/rtHz at ff_wcs_hot, chop_startup 2.45 us and wakeup 1.73 us at ss_bcs_hot, and shutdown_current 0.125 uA at ff_hot_high |
+| `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on every block extracted | The bias starts in every case. The currents settle within 1.15 us of the start of a 0.1 us ramp, 0.10 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
+| `make supply_corners` | supply in both modes at the five corners, on every block extracted, since the supply rows bind at tt alone | 1.05 mA at ss_cold to 1.94 mA at ff_hot, 1.38 mA at tt, and 4.7 to 5.9 uA more in chopper mode |
+| `make chop_noise` | the chop_noise bench at the five corners on every block extracted, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | 6.85 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 96 nV/rtHz in continuous mode, and within 0.4 nV/rtHz of the 10 Hz level down to 0.1 Hz at every corner |
+| `make chop_precision` | chop_offset and chop_input_current with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, and the input current with 10 pF on inp, on every block extracted (sweeps/chop_precision.toml, results/chop_precision.txt) | Mean offset -0.2 to 6.6 uV at 200 kHz, 0.8 to 16.5 uV at 500 kHz and 2.6 to 32.9 uV at 1 MHz. Input current within 0.35, 0.83 and 1.64 nA. With 10 pF on inp, -11.2 to -0.5 nA at 500 kHz |
+| `make continuous_clock` | continuous mode with the clock stopped and then running at 500 kHz, at the five corners, on every block extracted | The output moves by at most 0.73 uV (ss_hot) once the clock runs, and by under 0.00004 uV averaged over eight periods. With the core alone extracted it moved by at most 0.0004 uV, and we have not traced the path that the drawn blocks added |
 | `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it, every block extracted (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.85 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.87 on the transistors), continuous mode. THD 0.00005 % on the model and 0.0002 % on the transistors at tt. gm6 R_z within 4.99 to 5.49 over the corners |
 | `make mode_changes` | power-down and mode changes in chopper mode at the five corners, every block extracted (sweeps/mode_changes.toml): en low for 20 ns, 1 us and 10 us, chop toggled while en is low, and en rising with the clock running after a supply ramp with en low | Every case ends with the amplifier working, its output error at most 0.0027 % of the span, and the phases never overlap, the higher of their lower levels at most 0.106 V against the 1.0 V at which a switch starts to conduct (results/mode_changes.txt) |
 | `make operating_points` | every bench of signoff/furrow_amp.toml at the five corners with mismatch off, once on the schematics and once with every block extracted, and how each run found its operating point (scripts/operating_points.py) | All 145 runs find their operating points on the schematics and all 145 on the extracted blocks, with no fallback to a transient operating point (results/operating_points.txt) |
