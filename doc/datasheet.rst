@@ -1,7 +1,7 @@
 furrow_amp datasheet
 ====================
 
-furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 16 uV and its input current within 1.4 nA from a 1 kohm source. With en low it draws about 0.1 uA at worst and wakes within 2 us.
+furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 16.2 uV and its input current within 0.9 nA from a 1 kohm source. With en low it draws about 0.1 uA at worst and wakes within 2 us.
 
 Design
 ------
@@ -26,13 +26,13 @@ The amplifier is a two-stage Miller design. A PMOS pair with an NMOS mirror load
      - Contents
      - Current at tt
    * - furrow_bias
-     - constant-gm beta multiplier with K = 4, 3.5 kohm rppd resistor, start-up that lets go near 1 uA of loop current, and one branch that makes the cascode gates vcn and vcp
+     - constant-gm beta multiplier with K = 4, 3.5 kohm rppd resistor, start-up that lets go near 1 uA of loop current, one branch that makes the cascode gates vcn and vcp, and the inverter and switches of power-down
      - 76 uA
    * - furrow_stage1
      - PMOS pair of 800 um by 2 um a side on its own well with PMOS cascodes of 80 um by 0.45 um in the same well, NMOS mirror of 220 um by 4.5 um with NMOS cascodes of 80 um by 0.45 um, PMOS tail of 12 bias units, the balanced input chopper CH1 and the output chopper CH2
      - 299 uA
    * - furrow_stage2
-     - NMOS common source of 480 um by 1.25 um, PMOS source of 40 bias units, C_c of 11.5 pF (two cmim of 62 um), R_z of 0.67 kohm (rppd)
+     - NMOS common source of 480 um by 1.25 um, PMOS source of 40 bias units, C_c of 11.5 pF (two cmim of 62 um), R_z of 0.67 kohm (rppd), and the 2 um NMOS that clamps n1 in power-down
      - 1005 uA
    * - furrow_clockgen
      - 3.3 V gates that make the break-before-make phases p1 and p2 from clk, each phase's delay a 7.3 kohm rppd on a 600 fF cmim, with p1 held high while chop is low or pd is high

@@ -159,7 +159,7 @@ The project needs `signoff`, the sign-off command that judges the design, togeth
 
 Two commands set up and check the IP. `bash .ci/run` installs the packages that the project uses and then runs `make test`, which runs in a prepared tree as well. `make test` builds each drawn block's GDS and merged netlist and the compiled model, runs the project's own tests in tests/, where each bench deck and the model's extraction run on ideal stand-ins with known answers in place of the cells (tests/cases/), then signoff on every configuration in signoff/, and then prints signoff/pending. While designing, one bench runs at one corner with `signoff sim signoff/furrow_amp.toml BENCH --corner tt`, and `signoff extract layout/extraction.toml furrow_core` checks a layout change in seconds.
 
-A whole CI run on a clean clone of cd3632c with an empty HOME took 4 min 56 s on 8 cores, under the 25 minutes that we hold it to. The spec check of furrow_amp took 148 s of it, for about 470 simulations of the extracted blocks: 300 mismatch samples for offset_sigma and gain_error_mismatch, 30 chopper-mode transients for chop_offset_sigma, chop_offset_mean and chop_ripple, ten chop_swing transients, 20 start-up and wake-up transients, ten shutdown transients, and the model and chop_noise commands at the five corners. Its six faults took 48 s, and the four block configurations, the build and the project's own tests the rest. Before the fingers were merged, the spec check alone took 1350 s (doc/failures.rst, CI over its time with every block extracted). Runs of the same code on this machine vary by up to about 10 %.
+A whole CI run on a clean clone of cd3632c with an empty HOME took 4 min 56 s on 8 cores, under the 25 minutes that we hold it to, and one of b59b062, whose circuits and benches are the same, took 4 min 6 s with the same figures. The spec check of furrow_amp took 148 s of it, for about 470 simulations of the extracted blocks: 300 mismatch samples for offset_sigma and gain_error_mismatch, 30 chopper-mode transients for chop_offset_sigma, chop_offset_mean and chop_ripple, ten chop_swing transients, 20 start-up and wake-up transients, ten shutdown transients, and the model and chop_noise commands at the five corners. Its six faults took 48 s, and the four block configurations, the build and the project's own tests the rest. Before the fingers were merged, the spec check alone took 1350 s (doc/failures.rst, CI over its time with every block extracted). Runs of the same code on this machine vary by up to about 10 %.
 
 ## Planted faults
 
