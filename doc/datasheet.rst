@@ -821,7 +821,7 @@ The shutdown bench starts from the running amplifier with the input at 1.0 V, ta
      - 4.59
      - -62.3
 
-At the hot corners the supply current is leakage, and it follows the widest off devices on vdd, M7 (2.88 mm) and M5 (0.86 mm), as the plan's 0.12 uA at ff_hot foresaw. Most of M7's leakage leaves through the feedback network into ref, which is why ref's current is negative there. At tt and the cold corners the few nA into inp and ref are not leakage but the tail of the discharge after en falls, and they are still falling when the window closes. In a hand run of the shutdown deck at tt the current into inp read 44 nA averaged over 3 to 4 us, 15 nA over 8 to 9 us and 6.0 nA over 19 to 20 us. Chopper mode moves the supply current by under 0.15 nA, since the clock generator holds its phases against the running clock. ``make mode_changes`` runs the amplifier through power-down at the five corners in chopper mode: en low for 20 ns, 1 us and 10 us, chop toggled while en is low, and en rising after a supply ramp with en held low. Every case ends with the amplifier working, with its output error at most 0.0027 % of the 2.2 V span 12 us after en last rose, and the phases never overlap. The higher of their lower levels stays at or under 0.106 V, against the 1.0 V at which a chopper switch starts to conduct, and it is highest while the supply ramps in the last case (results/mode_changes.txt).
+At the hot corners the supply current is leakage, and it follows the widest off devices on vdd, M7 (2.88 mm) and M5 (0.86 mm), as the design review of power-down estimated (about 0.12 uA at ff_hot). Most of M7's leakage leaves through the feedback network into ref, which is why ref's current is negative there. At tt and the cold corners the few nA into inp and ref are not leakage but the tail of the discharge after en falls, and they are still falling when the window closes. In a hand run of the shutdown deck at tt at 2445d92 the current into inp read 44 nA averaged over 3 to 4 us, 15 nA over 8 to 9 us and 6.0 nA over 19 to 20 us. Chopper mode moves the supply current by under 0.15 nA, since the clock generator holds its phases against the running clock. ``make mode_changes`` runs the amplifier through power-down at the five corners in chopper mode: en low for 20 ns, 1 us and 10 us, chop toggled while en is low, and en rising after a supply ramp with en held low. Every case ends with the amplifier working, with its output error at most 0.0027 % of the 2.2 V span 12 us after en last rose, and the phases never overlap. The higher of their lower levels stays at or under 0.106 V, against the 1.0 V at which a chopper switch starts to conduct, and it is highest while the supply ramps in the last case (results/mode_changes.txt).
 
 Wake-up
 ~~~~~~~
