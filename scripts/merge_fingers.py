@@ -63,15 +63,15 @@ def merge(text):
     """The netlist with each group of parallel fingers as one device, and (fingers, devices) counted."""
     output = []
     groups = {}
-    order = []
     fingers = 0
+    devices = 0
     inside = False
 
     def flush():
-        for key in order:
-            output.append(merged_line(groups[key]))
+        nonlocal devices
+        output.extend(merged_line(group) for group in groups.values())
+        devices += len(groups)
         groups.clear()
-        order.clear()
 
     for line in logical_lines(text):
         lowered = line.strip().lower()
@@ -98,20 +98,16 @@ def merge(text):
         # finger that is turned round change sides with it.
         others = tuple(sorted((key, text) for key, text in parameters.items()
                               if key not in ("w", "ng", "m") + AREAS))
-        if parameters.get("m", "1") not in ("1", "1.0"):
+        if value(parameters.get("m", "1")) != 1:
             raise MergeError(f"a device with a multiplier: {line!r}")
         key = (model, tuple(sorted((drain, source))), gate, bulk, round(width * 1e12), others)
         areas = {area: value(parameters.get(area, "0")) for area in AREAS}
-        if key not in groups:
-            groups[key] = {"name": name, "nodes": [drain, gate, source, bulk], "model": model,
-                           "width": 0.0, "count": 0, "others": others,
-                           "areas": dict.fromkeys(AREAS, 0.0)}
-            order.append(key)
-        group = groups[key]
+        group = groups.setdefault(key, {"name": name, "nodes": [drain, gate, source, bulk],
+                                        "model": model, "width": width, "count": 0,
+                                        "others": others, "areas": dict.fromkeys(AREAS, 0.0)})
         if drain != group["nodes"][0]:
             areas["ad"], areas["as"] = areas["as"], areas["ad"]
             areas["pd"], areas["ps"] = areas["ps"], areas["pd"]
-        group["width"] += width * count
         group["count"] += count
         for area in AREAS:
             group["areas"][area] += areas[area]
@@ -120,7 +116,6 @@ def merge(text):
         raise MergeError("a .subckt without .ends")
     if not any(line.strip().lower().startswith(".subckt") for line in output):
         raise MergeError("no .subckt found")
-    devices = sum(1 for line in output if device(line) is not None)
     return "\n".join(output) + "\n", fingers, devices
 
 
@@ -133,7 +128,7 @@ def merged_line(group):
     ff_cold 0.8 deg higher. The kit's mismatch scales with m, w and l alike.
     """
     count = group["count"]
-    parameters = [f"w={group['width'] / count:.6g}", f"m={count}"]
+    parameters = [f"w={group['width']:.6g}", f"m={count}"]
     parameters += [f"{area}={group['areas'][area] / count:.6g}" for area in AREAS]
     parameters += [f"{key}={text}" for key, text in group["others"]]
     return " ".join([group["name"], *group["nodes"], group["model"], *parameters])
