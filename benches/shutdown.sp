@@ -3,6 +3,7 @@
 .param chop=0 fclk=500k
 .csparam window={2 / fclk}
 .csparam chop_mode={chop}
+.csparam stop=20u
 
 * supply, input and reference
 * VPIN and VREF read the currents into inp and ref, positive into the pin.
@@ -35,10 +36,10 @@ CL out 0 10p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 20u
+tran 10n $&stop
 
 * A transient that stops early still leaves its vectors, so it withholds every figure.
-let finished = time[length(time) - 1] gt (20u - 1e-12)
+let finished = time[length(time) - 1] gt (stop - 1e-12)
 if finished < 0.5
   echo "transient stopped before 20 us"
 end
@@ -46,15 +47,15 @@ end
 * currents averaged over the last two clock periods
 * A failed meas keeps its old value, so each starts from a value that no run can give, and a value
 * left there withholds its figure.
-let from = 20u - window
+let from = stop - window
 let idd_average = 1
 let inp_average = 1
 let ref_average = 1
 let out_average = -1
-meas tran idd_average avg i(VDD) from=$&from to=20u
-meas tran inp_average avg i(VPIN) from=$&from to=20u
-meas tran ref_average avg i(VREFPIN) from=$&from to=20u
-meas tran out_average avg v(out) from=$&from to=20u
+meas tran idd_average avg i(VDD) from=$&from to=$&stop
+meas tran inp_average avg i(VPIN) from=$&from to=$&stop
+meas tran ref_average avg i(VREFPIN) from=$&from to=$&stop
+meas tran out_average avg v(out) from=$&from to=$&stop
 let valid = finished * (idd_average lt 0.5) * (inp_average lt 0.5) * (ref_average lt 0.5) * (out_average gt -0.5)
 if valid > 0.5
   let idd_ua = abs(idd_average) * 1e6
