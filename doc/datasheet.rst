@@ -1,7 +1,7 @@
 furrow_amp datasheet
 ====================
 
-furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 11 uV and its input current within 1.7 nA from a 1 kohm source. With en low it draws about 0.1 uA at worst and wakes within 2 us. It is delivered as a macro of 513 um by 224.5 um with a LEF.
+furrow_amp is a low-noise, non-inverting amplifier with a gain of ten for sensor front ends on IHP SG13G2. It uses only the kit's 3.3 V MOS (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cmim capacitors, and draws 1.38 mA at 3.3 V and 27 C. Its input-referred noise is at most 9.3 nV/rtHz at 100 kHz over -40 to 125 C and 3.0 to 3.6 V. In chopper mode, with the output at ref, it is an estimated 8.8 nV/rtHz at 1 kHz and at 10 Hz, and with a 500 kHz clock its mean offset is within 11 uV and its input current within 2.5 nA from a 1 kohm source. With en low it draws about 0.1 uA at worst and wakes within 2 us. It is delivered as a macro of 513 um by 224.5 um with a LEF.
 
 Design
 ------
@@ -517,20 +517,20 @@ These rows are the project's own, in signoff/furrow_amp.toml beside the locked o
      - met
    * - chop_input_current
      - within 2.5 nA
-     - 1.67 nA
-     - ff_hot, mismatch off
+     - within the bound, sign not resolved
+     - every corner, mismatch off
      - extracted blocks
      - met
    * - chop_noise_1k
      - at most 12 nV/rtHz
      - 8.79 nV/rtHz
-     - ss_hot
+     - ss_hot, out = ref (1.0 V)
      - extracted blocks, estimate from .noise
      - met
    * - chop_noise_10
      - at most 15 nV/rtHz
      - 8.79 nV/rtHz
-     - ss_hot
+     - ss_hot, out = ref (1.0 V)
      - extracted blocks, estimate from .noise
      - met
    * - chop_supply_current
@@ -579,7 +579,7 @@ These rows are the project's own, in signoff/furrow_amp.toml beside the locked o
 DC precision
 ~~~~~~~~~~~~
 
-Chopping removes the spread of the offset over mismatch. offset_sigma is 0.32 mV in continuous mode and chop_offset_sigma 2.35 uV in chopper mode. It does not by itself remove an offset that keeps its sign in both phases (design review, C1), and before the precision work the core had two. With g at Vgs3 and n1 at Vgs6, about 0.1 V apart, the side whose drain sat on n1 was always the side that the input drove, so the drain-voltage error kept its sign (228 uV at tt). And the input chopper pumped its channel charge from inp to inn at every edge, 12 to 43 nA at 500 kHz out of inp, which through the 1 kohm source and the 0.8 kohm at fb moved the offset by about 1.9 uV a nA. The mean offset was then -121 to -350 uV over tt, ss_hot and ff_cold. The cascodes and the wider mirror take the first term under 1 uV, and the balanced input chopper takes the current to about a nA.
+Chopping removes the spread of the offset over mismatch. offset_sigma is 0.32 mV in continuous mode and chop_offset_sigma 2.35 uV in chopper mode. It does not by itself remove an offset that keeps its sign in both phases (design review, C1), and before the precision work the core had two. With g at Vgs3 and n1 at Vgs6, about 0.1 V apart, the side whose drain sat on n1 was always the side that the input drove, so the drain-voltage error kept its sign (228 uV at tt). And the input chopper pumped its channel charge from inp to inn at every edge, 12 to 43 nA at 500 kHz out of inp, which through the 1 kohm source and the 0.8 kohm at fb moved the offset by about 1.9 uV a nA. The mean offset was then -121 to -350 uV over tt, ss_hot and ff_cold. The cascodes and the wider mirror take the first term under 1 uV, and the balanced input chopper takes the current within the 2.5 nA bound.
 
 .. list-table::
    :header-rows: 1
@@ -608,38 +608,32 @@ Chopping removes the spread of the offset over mismatch. offset_sigma is 0.32 mV
 
 The chopper-mode columns are chop_offset_mean and chop_offset_sigma of the CI run at 1a09f5e, and the continuous columns are offset_sigma of the same run and the offset bench with mismatch off (``signoff sim signoff/furrow_amp.toml offset --samples 0`` at cd3632c, whose offset bench and blocks are the same), all on the extracted blocks. Before the macro was drawn, furrow_amp carried an estimated 100 fF on each phase line, and the mean read 10.2, 16.1 and 0.4 uV. The sigma in chopper mode is about twice what it was with the core alone extracted and every finger simulated as its own device (1.07, 0.88 and 1.25 uV). The merged netlists draw the kit's width and length mismatch once for all of a device's fingers rather than once a finger (see doc/failures.rst), which may account for it, but we have not split that share from the other blocks coming in extracted.
 
-``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners (results/chop_precision.txt). Its record was made at a02f4e9 on every block extracted. The input current is positive into inp.
+``make chop_precision`` runs the chop_offset and chop_input_current benches with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners (results/chop_precision.txt). Its record was made at a02f4e9 on every block extracted. The bench does not resolve the input current from the 1 kohm source, since its figure changes sign with the integration method and its tolerance, so we give only its bound. The input current with 10 pF on inp is positive into the pin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 20 40 40
 
    * - Corner
      - offset at 200 kHz / 500 kHz / 1 MHz (uV)
-     - input current at 200 kHz / 500 kHz / 1 MHz (nA)
      - input current with 10 pF on inp, 500 kHz (nA)
    * - tt
      - 1.6 / 4.7 / 9.7
-     - +0.31 / +0.78 / +1.55
      - -3.2
    * - ss_cold
      - 2.5 / 7.1 / 14.7
-     - +0.17 / +0.43 / +0.86
      - -8.1
    * - ss_hot
      - 4.5 / 11.3 / 22.7
-     - +0.24 / +0.56 / +1.11
      - -10.7
    * - ff_cold
      - -2.5 / -4.9 / -8.9
-     - +0.46 / +1.14 / +2.28
      - +0.9
    * - ff_hot
      - 1.3 / 4.0 / 8.6
-     - +0.69 / +1.67 / +3.33
      - -9.8
 
-Both figures scale with the clock, so what is left is charge moved at each edge. The input current accounts for under 2 uV of the offset at 500 kHz. The rest, up to 11 uV at ss_hot, scales with the clock too, and we think it is mostly the charge that CH2 and the drain nodes carry at each edge (design review, P3). The mean offset at 1 MHz therefore exceeds 20 uV at ss_hot, and the input current exceeds 2.5 nA at ff_hot. At 500 kHz both stay within the bounds that we hold. Before the macro was drawn, these runs carried an estimated 100 fF on each phase line, and they read up to 16.5 uV and -0.70 to +0.83 nA at 500 kHz. The phase lines' load moves both, and the macro's own wiring, 62 to 70 fF, sits between (see Integration). The balance of the input chopper is set by the timing of the dummies' edge against the switches', not by the impedances on each side, so it holds for the 1 kohm source that the rows use but not for every source. With 10 pF on inp beside the 1 kohm the current reads -10.7 to +0.9 nA over the corners, about 11 uV of offset at worst. Holding the balance for any source is open work (doc/failures.rst).
+The offset scales with the clock, so what is left is charge moved at each edge, and we think it is mostly the charge that CH2 and the drain nodes carry (design review, P3). The mean offset at 1 MHz therefore exceeds 20 uV at ss_hot. At 500 kHz it stays within the bound that we hold. Before the macro was drawn, these runs carried an estimated 100 fF on each phase line, and the offset read up to 16.5 uV at 500 kHz. The phase lines' load moves it, and the macro's own wiring, 62 to 70 fF, sits between (see Integration). The balance of the input chopper is set by the timing of the dummies' edge against the switches', not by the impedances on each side, so it holds for the 1 kohm source that the rows use but not for every source. With 10 pF on inp beside the 1 kohm the current reads -10.7 to +0.9 nA over the corners, about 11 uV of offset at worst. Holding the balance for any source is open work (doc/failures.rst).
 
 Each clock edge gives a spike at the input pin and at the output. The chip's input and its filter must take them.
 
@@ -692,7 +686,7 @@ Noise
 
 .. figure:: chopper_noise.png
 
-   Input-referred noise at gain 10 in continuous mode and in chopper mode with a 500 kHz clock, at tt, ss_hot and ff_cold. Chopper mode is an estimate from .noise, as described below.
+   Input-referred noise at gain 10 with the output at ref, in continuous mode and in chopper mode with a 500 kHz clock, at tt, ss_hot and ff_cold. Chopper mode is an estimate from .noise, as described below.
 
 The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise on the whole amplifier in each static phase. It splits the devices by the nets on their terminals, since the extracted core renumbers them. The chopped nodes are left and right and every net that a device's channel joins to one of them, other than g and n1 beyond CH2, so the pair, the mirror, their cascodes and CH2 are inside the choppers and every other device is outside. The shares inside are modulated by the square wave, S(f) = sum over odd k up to 101 of (2 / (k pi))^2 [S_in(abs(f - k f_chop)) + S_in(f + k f_chop)], plus the white remainder beyond the last k, and the shares outside are added unchanged (design review, C3). The two phases' powers are averaged. ``make chop_noise`` writes the estimate from 0.1 Hz to 10 MHz at the five corners beside continuous mode (results/chop_noise.txt).
 
@@ -719,9 +713,11 @@ The chop_noise bench (benches/chop_noise.py, scripts/chop_noise.py) runs .noise 
      - 7.92 / 402
      - 7.92 / 34.5
 
+These estimates hold with the output at ref. Away from ref the feedback network's rppd units carry current, and their flicker noise, which the choppers do not remove, takes the 10 Hz estimate over the 15 nV/rtHz of chop_noise_10 towards both ends of the output range.
+
 The figures come from ``make chop_noise`` at a02f4e9 on every block extracted, and the chopper-mode rows of the CI run at 1a09f5e read the same bench, 8.79 nV/rtHz at ss_hot at both 10 Hz and 1 kHz, as here.
 
-Down to 0.1 Hz the chopper-mode estimate stays within 0.4 nV/rtHz of its 10 Hz level at every corner (9.0 nV/rtHz at ss_hot). Before the cascodes it rose to 84 nV/rtHz at ss_hot at 0.1 Hz, from the bias's flicker noise through vbp into the tail and M7. We traced the change in the chop_noise run's split by device, in phase 1 at ss_hot on the schematic. At 5b453b7, before the cascodes, the devices outside the choppers gave 67.4 nV/rtHz from the bias's PMOS diode, 38.4 from its PMOS mirror, 25.1 from M5, 11.0 from the bias's NMOS diode, 9.5 from M6 and 9.1 from M7. With the cascodes (the operating-point run of ``make operating_points``) the same devices give 0.91, 0.52, 1.38, under 0.5, 0.70 and 0.67 nV/rtHz. The cascodes raised the first stage's output resistance, and with it both its gain (the worst open-loop gain went from 87.4 to 106.4 dB) and its rejection of the tail's current. Every source outside the pair reaches the input divided by one or the other, so the cascodes removed the rise, and they add none of their own, since they sit inside the choppers.
+Down to 0.1 Hz the chopper-mode estimate with the output at ref stays within 0.4 nV/rtHz of its 10 Hz level at every corner (9.0 nV/rtHz at ss_hot). Before the cascodes it rose to 84 nV/rtHz at ss_hot at 0.1 Hz, from the bias's flicker noise through vbp into the tail and M7. We traced the change in the chop_noise run's split by device, in phase 1 at ss_hot on the schematic. At 5b453b7, before the cascodes, the devices outside the choppers gave 67.4 nV/rtHz from the bias's PMOS diode, 38.4 from its PMOS mirror, 25.1 from M5, 11.0 from the bias's NMOS diode, 9.5 from M6 and 9.1 from M7. With the cascodes (the operating-point run of ``make operating_points``) the same devices give 0.91, 0.52, 1.38, under 0.5, 0.70 and 0.67 nV/rtHz. The cascodes raised the first stage's output resistance, and with it both its gain (the worst open-loop gain went from 87.4 to 106.4 dB) and its rejection of the tail's current. Every source outside the pair reaches the input divided by one or the other, so the cascodes removed the rise, and they add none of their own, since they sit inside the choppers.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -1147,14 +1143,10 @@ Wiring between the blocks
      - -4.1 to 12.1 uV
      - -4.9 to 11.3 uV
      - ff_cold to ss_hot
-   * - chopper mode's input current, 1 kohm source
-     - 0.14 to 1.31 nA
-     - 0.43 to 1.67 nA
-     - ss_cold to ff_hot
 
-The wiring moves every continuous-mode figure by under 0.02 %. In chopper mode it raises the offset by 0.6 to 0.9 uV at every corner and moves the input current towards zero by 0.28 to 0.50 nA. We have not traced either change. The phase lines' 62 to 70 fF, which slow the phases' edges at the switches, are the likely path, since the input current comes from the switches' charge at each edge. The other records run on the blocks one by one (see Long records and the README), and the start-up and wake-up benches wire the blocks themselves, so they do not run on the macro.
+The wiring moves every continuous-mode figure by under 0.02 %. In chopper mode it raises the offset by 0.6 to 0.9 uV at every corner. We have not traced the change. The phase lines' 62 to 70 fF, which slow the phases' edges at the switches, are the likely path, since the offset that is left comes from charge moved at each edge. The other records run on the blocks one by one (see Long records and the README), and the start-up and wake-up benches wire the blocks themselves, so they do not run on the macro.
 
 What is open
 ------------
 
-The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches -10.7 nA at ss_hot. At 1 MHz the mean offset exceeds 20 uV at ss_hot and the input current exceeds 2.5 nA at ff_hot. The noise breakdown by device runs on the schematics, so that the devices keep their names. The clock generator's mismatch and the chopper-mode noise from a periodic noise analysis were not simulated. CI judges every row on the blocks extracted one by one and joined by ideal wires, and on the macro extracted whole only the bandwidth. ``make macro_records`` shows the other main figures on the macro outside CI, and the start-up and wake-up benches, which wire the blocks themselves, were not run on it. No antenna check is run, on the blocks or on the macro. signoff/pending, which CI prints, lists what the specification and its plan still ask for, and it is empty.
+The input chopper's balance holds for the 1 kohm source of the rows but not for every source: with 10 pF on inp the input current reaches -10.7 nA at ss_hot. At 1 MHz the mean offset exceeds 20 uV at ss_hot. The noise breakdown by device runs on the schematics, so that the devices keep their names. The clock generator's mismatch and the chopper-mode noise from a periodic noise analysis were not simulated. CI judges every row on the blocks extracted one by one and joined by ideal wires, and on the macro extracted whole only the bandwidth. ``make macro_records`` shows the other main figures on the macro outside CI, and the start-up and wake-up benches, which wire the blocks themselves, were not run on it. No antenna check is run, on the blocks or on the macro. signoff/pending, which CI prints, lists what the specification and its plan still ask for, and it is empty.

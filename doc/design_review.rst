@@ -116,7 +116,7 @@ The figures in the status column of rows R1 to P5 come from ``signoff run signof
      - medium
      - The sum runs over odd k to 101, with S_in at abs(f - k f_chop) and at f + k f_chop, plus the white remainder beyond the last k. It is applied to each static phase and the two powers are averaged.
      - tests/test_chop_noise.py: a white input comes back exactly, a 1/f input matches a direct sum to k = 200001, a factor of 2 or a sign error in either term fails, and damaged inputs fail. chop_noise_1k and chop_noise_10 at every corner.
-     - Met, 8.79 nV/rtHz at 1 kHz and at 10 Hz at ss_hot, estimates from .noise. The devices inside the choppers are now found by walking from left and right through the channels that touch them, so the cascodes and the drains under them count as inside.
+     - Met, 8.79 nV/rtHz at 1 kHz and at 10 Hz at ss_hot with the output at ref, estimates from .noise. The devices inside the choppers are now found by walking from left and right through the channels that touch them, so the cascodes and the drains under them count as inside.
    * - C4
      - CH1's budget disagreed with itself. 100 ohm a switch at 398 K is 2.10 nV/rtHz for the two, over the 2 nV budget.
      - low
@@ -152,7 +152,7 @@ The figures in the status column of rows R1 to P5 come from ``signoff run signof
      - medium
      - CH1 became furrow_input_chopper, with a dummy on each side of every switch. Two inverters inside the block drive the switches and one drives the dummies, so that each dummy turns on as its switch turns off. The dummy inverter is 8.9 um, set on the extracted core.
      - chop_input_current at every corner, ``make chop_precision`` at 200 kHz and 1 MHz and with 10 pF on inp, and the planted fault dummies_on_own_phase.
-     - Met at 1 kohm, -1.32 nA at worst (ff_cold) and -1.32 to +1.00 nA over the corners, against 12 to 43 nA before. It doubles at 1 MHz (-2.65 nA at ff_cold). It is not held for every source: with 10 pF on inp it reads -9.6 to +1.3 nA over the corners, so the balance still follows the source's impedance (doc/failures.rst). The planted fault dummies_on_own_phase, drawn in the schematic and the layout, takes the current to -33 to -92 nA, and the row catches it at every corner.
+     - Met at 1 kohm, within 2.5 nA at every corner, against 12 to 43 nA before. Its sign is not resolved (datasheet, DC precision). It is not held for every source: with 10 pF on inp it reads -9.6 to +1.3 nA over the corners, so the balance still follows the source's impedance (doc/failures.rst). The planted fault dummies_on_own_phase, drawn in the schematic and the layout, takes the current to -33 to -92 nA, and the row catches it at every corner.
    * - P5
      - The supply's 0.14 mA was spent twice, once on two cascode bias branches and once on more second-stage current.
      - medium

@@ -165,7 +165,7 @@ In the first cut the extracted wiring on switch2 and dummy2 read 26.3 and 36.6 f
 Input current on the extracted core at ff_cold
 ----------------------------------------------
 
-On the extracted core (at 0932470) chop_input_current reads -1.66, -0.90, -0.35, -2.61 and +0.02 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, so ff_cold misses the 2.5 nA row, against -0.93, +0.05, +0.10, -1.60 and +1.08 nA on the schematic at the same commit. The wiring of the chopper's gate lines shifts the timing of the dummies' edge against the switches', and the balance is as steep in it as in the dummy inverter's width. With the inverters' columns in other orders, which moved a few fF between the buffer, switch and dummy lines, ff_cold read -2.48, -2.94, -3.42 and -3.73 nA. Less wiring on the buffer line moved it negative in every case, by about 1 nA for 2 to 4 fF. The best of those orders had the two phases' lines unequal by 2.5 fF, so we kept the equal one. The mirror in two rows of six units, which left the chopper's lines as they were and cut the pair's drains from 143 to 122 fF of wiring each, read -2.82 nA at ff_cold (and 58.43 to 58.60 deg of phase margin there, against 58.30 to 58.50 in one row), so the current also follows the wiring on the pair's side, and the mirror stays in one row. The dummy inverter's width had been tuned on the schematic, with no wiring, so we tuned it again on the extracted core. At 8.9 um (and 4.45 um for its NMOS) the current reads -0.64, -0.15, +0.27, -1.32 and +1.00 nA at the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``, extracted core at 91027ae), inside the row with 1.2 nA to spare at each end.
+On the extracted core (at 0932470) chop_input_current reads -1.66, -0.90, -0.35, -2.61 and +0.02 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, so ff_cold misses the 2.5 nA row, against -0.93, +0.05, +0.10, -1.60 and +1.08 nA on the schematic at the same commit. The wiring of the chopper's gate lines shifts the timing of the dummies' edge against the switches', and the balance is as steep in it as in the dummy inverter's width. With the inverters' columns in other orders, which moved a few fF between the buffer, switch and dummy lines, ff_cold read -2.48, -2.94, -3.42 and -3.73 nA. Less wiring on the buffer line moved it negative in every case, by about 1 nA for 2 to 4 fF. The best of those orders had the two phases' lines unequal by 2.5 fF, so we kept the equal one. The mirror in two rows of six units, which left the chopper's lines as they were and cut the pair's drains from 143 to 122 fF of wiring each, read -2.82 nA at ff_cold (and 58.43 to 58.60 deg of phase margin there, against 58.30 to 58.50 in one row), so the current also follows the wiring on the pair's side, and the mirror stays in one row. The dummy inverter's width had been tuned on the schematic, with no wiring, so we tuned it again on the extracted core. At 8.9 um (and 4.45 um for its NMOS) the current reads -0.64, -0.15, +0.27, -1.32 and +1.00 nA at the five corners (``signoff sim signoff/furrow_amp.toml chop_input_current``, extracted core at 91027ae), inside the row with 1.2 nA to spare at each end. The bench does not resolve the sign of these readings, or of the schematic's in the section on the pumped input current (datasheet, DC precision), so the width holds the row's reading and not a known current.
 
 Timestep too small at a clock edge with the balanced input chopper
 ------------------------------------------------------------------

@@ -72,9 +72,9 @@ The chopper-mode and power-down rows are the project's own, in signoff/furrow_am
 | chop_function | at most 1 % | 0.54 % | ss_hot | extracted blocks | met |
 | chop_offset_sigma | at most 20 uV | 2.35 uV | ff_cold, 10 samples | extracted blocks | met |
 | chop_offset_mean | within 20 uV | 11.0 uV | ss_hot (4.3 uV at tt, -5.3 uV at ff_cold), 10 samples | extracted blocks | met |
-| chop_input_current | within 2.5 nA | 1.67 nA | ff_hot (+0.43 to +1.67 nA over the corners), mismatch off | extracted blocks | met |
-| chop_noise_1k | at most 12 nV/rtHz | 8.79 nV/rtHz | ss_hot | extracted blocks, estimate from .noise | met |
-| chop_noise_10 | at most 15 nV/rtHz | 8.79 nV/rtHz | ss_hot | extracted blocks, estimate from .noise | met |
+| chop_input_current | within 2.5 nA | within the bound, sign not resolved | every corner, mismatch off | extracted blocks | met |
+| chop_noise_1k | at most 12 nV/rtHz | 8.79 nV/rtHz | ss_hot, out = ref (1.0 V) | extracted blocks, estimate from .noise | met |
+| chop_noise_10 | at most 15 nV/rtHz | 8.79 nV/rtHz | ss_hot, out = ref (1.0 V) | extracted blocks, estimate from .noise | met |
 | chop_supply_current | at most 1.5 mA | 1.39 mA | tt | extracted blocks | met |
 | chop_startup | at most 5 us | 2.40 us | ss_hot | extracted blocks | met |
 | clock_gap | at least 2 ns, at most 10 ns | 3.33 ns | ff_cold (3.33 to 6.29 ns), the pd edges included | extracted blocks | met |
@@ -198,7 +198,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | pair_unit_swapped | furrow_core | one unit of M1 drawn as M2 in every second row of the pair's centroid | lvs, which finds M1 at 600 um and M2 at 1000 um against 800 um each |
 | bias_finger_as_diode | furrow_bias | one unit of the bias's wide NMOS, two of its fingers, with its drain strapped to vn as the diode's are, in the layout only | lvs on signoff/furrow_bias.toml, which finds ten NMOS devices in the layout against nine in the schematic and vn no longer matched |
 | cc_unit_oversized | furrow_amp | the C_c units sized for 1.0 fF/um2 in place of the cmim's 1.5 fF/um2, 76 um square instead of 62 um, in the layout and the schematic alike | model_bandwidth, which falls to 1.03 MHz at ss_hot and under 1.5 MHz at three corners |
-| mirror_outside_chopper | furrow_amp | the mirror wired as in the continuous stage (M3 a diode on g, M4's drain on n1), so that CH2 swaps only the pair's drains and the mirror's flicker noise is not chopped, in the layout and the schematic alike | chop_noise_1k, which rises to 28.8 nV/rtHz at ss_hot and lies between 17.7 and 28.8 nV/rtHz over the five corners |
+| mirror_outside_chopper | furrow_amp | the mirror wired as in the continuous stage (M3 a diode on g, M4's drain on n1), so that CH2 swaps only the pair's drains and the mirror's flicker noise is not chopped, in the layout and the schematic alike | chop_noise_1k with out = ref, which rises to 28.8 nV/rtHz at ss_hot and lies between 17.7 and 28.8 nV/rtHz over the five corners |
 | dummies_on_own_phase | furrow_amp | CH1's dummies driven by their own switch's gate line in place of its inverse, so that they turn off with their switch and take up none of its charge, in the layout and the schematic alike | chop_input_current, which reaches -77 nA at ff_cold and lies between -25 and -77 nA over the five corners |
 | mirror_diode_kept | furrow_amp | M3's gate left on its own drain, as in the continuous stage, in the layout and the schematic alike | chop_gain_error, which reads -99.96 to -100 % in both phases at every corner, with the output no longer following the input. It was a listed miss while the phase margin alone was asked to catch it, since phase 2 kept its margin |
 | fb_on_wrong_bridge | furrow_macro | the macro's fb wire drawn to a pad two slots along the feedback network's row, on the bridge between R_f's seventh and eighth units, so that inn takes the output through seven units of R_f and three to ref | lvs on signoff/furrow_macro.toml, which finds R_f at 231 um and R_g at 99 um of rppd length against 297 um and 33 um |
@@ -209,11 +209,11 @@ These make targets run sweeps and records that are too long or too wide for CI, 
 
 | Target | What it runs | Result |
 | --- | --- | --- |
-| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch, chop_noise, shutdown and static_gain at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode and power-down rows of those benches beside the continuous ones, on every block extracted | Every binding row, every chopper-mode row and every power-down row holds. noise_1k is 37.1 nV/rtHz at ss_bcs_hot, phase_margin 58.9 deg and chop_phase_margin 58.8 deg at ss_bcs_cold, chop_noise_1k 8.63 nV/rtHz at ff_wcs_hot, chop_startup 2.45 us and wakeup 1.73 us at ss_bcs_hot, and shutdown_current 0.125 uA at ff_hot_high |
+| `make crossings` | noise, open_loop, unity_loop, closed_loop, startup, supply, swing, clockgen, switch, chop_noise, shutdown and static_gain at six crossed corners (ss with bcs passives and ff with wcs, each at -40 and 125 C, and ss_cold and ff_hot at 3.6 V), with the chopper-mode and power-down rows of those benches beside the continuous ones, on every block extracted | Every binding row, every chopper-mode row and every power-down row holds. noise_1k is 37.1 nV/rtHz at ss_bcs_hot, phase_margin 58.9 deg and chop_phase_margin 58.8 deg at ss_bcs_cold, chop_noise_1k 8.63 nV/rtHz at ff_wcs_hot with out = ref, chop_startup 2.45 us and wakeup 1.73 us at ss_bcs_hot, and shutdown_current 0.125 uA at ff_hot_high |
 | `make ramp_sweep` | startup with supply ramps of 0.1, 1, 10 and 100 us at the five corners, in continuous mode, on every block extracted | The bias starts in every case. The currents settle within 1.15 us of the start of a 0.1 us ramp, 0.10 us after the end of a 10 us ramp, and before the end of a 100 us ramp |
 | `make supply_corners` | supply in both modes at the five corners, on every block extracted, since the supply rows bind at tt alone, and startup for each stage's current | 1.05 mA at ss_cold to 1.94 mA at ff_hot, 1.38 mA at tt, and 4.4 to 5.6 uA more in chopper mode. At ff_hot the bias draws 0.11 mA, stage 1 0.42 mA and stage 2 1.41 mA |
-| `make chop_noise` | the chop_noise bench at the five corners on every block extracted, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | 6.85 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 96 nV/rtHz in continuous mode, and within 0.4 nV/rtHz of the 10 Hz level down to 0.1 Hz at every corner |
-| `make chop_precision` | chop_offset and chop_input_current with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, and the input current with 10 pF on inp, on every block extracted (sweeps/chop_precision.toml, results/chop_precision.txt) | Mean offset -2.5 to 4.5 uV at 200 kHz, -4.9 to 11.3 uV at 500 kHz and -8.9 to 22.7 uV at 1 MHz. Input current within 0.69, 1.67 and 3.33 nA. With 10 pF on inp, -10.7 to +0.9 nA at 500 kHz |
+| `make chop_noise` | the chop_noise bench at the five corners on every block extracted, then its estimate from 0.1 Hz to 10 MHz beside continuous mode (results/chop_noise.txt) | With out = ref (1.0 V), 6.85 nV/rtHz at 100 Hz at tt in chopper mode (an estimate from .noise) against 96 nV/rtHz in continuous mode, and within 0.4 nV/rtHz of the 10 Hz level down to 0.1 Hz at every corner |
+| `make chop_precision` | chop_offset and chop_input_current with mismatch off at 200 kHz, 500 kHz and 1 MHz at the five corners, and the input current with 10 pF on inp, on every block extracted (sweeps/chop_precision.toml, results/chop_precision.txt) | Mean offset -2.5 to 4.5 uV at 200 kHz, -4.9 to 11.3 uV at 500 kHz and -8.9 to 22.7 uV at 1 MHz. With 10 pF on inp, -10.7 to +0.9 nA at 500 kHz. The input current from the bare 1 kohm source is given only by its bound, since the bench does not resolve its sign |
 | `make continuous_clock` | continuous mode with the clock stopped and then running at 500 kHz, at the five corners, on every block extracted | The output moves by at most 0.75 uV (ss_hot) once the clock runs, and by under 0.00005 uV averaged over eight periods. With the core alone extracted it moved by at most 0.0004 uV, and we have not traced the path that the drawn blocks added |
 | `make model_records` | the model bench at the five corners, then a noise spectrum from 0.1 Hz to 10 MHz and a 1 kHz sine at 2.2 V peak to peak on each filled model, with the transistors beside it, every block extracted (results/model_noise.txt, model_distortion.txt and zero_tracking.txt) | 7.85 uV rms input-referred over 0.1 Hz to 1 MHz at tt on the model (7.87 on the transistors), continuous mode. THD 0.00005 % on the model and 0.0002 % on the transistors at tt. gm6 R_z within 4.99 to 5.49 over the corners |
 | `make mode_changes` | power-down and mode changes in chopper mode at the five corners, every block extracted (sweeps/mode_changes.toml): en low for 20 ns, 1 us and 10 us, chop toggled while en is low, and en rising with the clock running after a supply ramp with en low | Every case ends with the amplifier working, its output error at most 0.0047 % of the span, and the phases never overlap, the higher of their lower levels at most 0.21 V against the 1.0 V at which a switch starts to conduct (results/mode_changes.txt) |
